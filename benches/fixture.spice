@@ -1,0 +1,34 @@
+* fixture.spice - supplies, bias currents, channel and column load
+*==============================================================================
+* Channel fixture shared by the benches
+*==============================================================================
+.include $ROOT/benches/electrode.spice
+.include $ROOT/benches/vrbias.spice
+.include $ROOT/cells/preamp.spice
+.include $ROOT/cells/sfcs.spice
+.include $ROOT/cells/bandpass.spice
+.include $ROOT/cells/outamp.spice
+.include $ROOT/cells/colsw.spice
+.include $ROOT/cells/channel.spice
+
+* supplies
+Vdd    vdd_s   0       {vdd}
+Rdd    vdd_s   vdd     1
+Vddl   vddl_s  0       {vddl}
+Rddl   vddl_s  vddl    10
+Vddb   vddb    0       {vdd}
+Vbath  vcm_s   0       1.3
+Rbath  vcm_s   vcm     100
+
+* bench currents: V/R of a kit rhigh where gain rides on them
+Xipre  ipre    vddb 0  vrbias vref=0.3535
+Xisf   isf     vddb    ibias  idc=2u
+Xics   ics     vddb 0  vrbias vref=0.1414
+Xilf   ilf     vddb    ibias  idc=2u
+Xihf   ihf     vddb    ibias  idc=2u
+Xifil  ifiltr  vddb    ibias  idc=4u
+Xiout  iout    vddb 0  vrbias vref=0.2828
+
+* channel and the column: 5 pF and the rest of the column
+XCH    inp inn vcm out sel vdd vddl 0 ipre isf ics ilf ihf ifiltr iout channel
+Ccol   out     0       5p

@@ -1,0 +1,30 @@
+* mismatch.spice - one mismatch sample: midband gain and lower cut-off
+*==============================================================================
+* Mismatch bench: 500 Hz gain by transient, lower cut-off by AC sweep
+*==============================================================================
+.include $ROOT/benches/fixture.spice
+.options method=gear reltol=1e-4
+
+Xel    bath_rec vcm inp inn electrode_pair voff=0
+Vsig   bath_rec vcm dc 0 ac 1 sin(0 200u 500 0 0 0)
+
+Vsel   sel_s   0 {vddl}
+Rsel   sel_s   sel 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(bath_rec) v(vcm) v(out)
+tran 5u 20m 0 10u
+linearize
+let src = v(bath_rec) - v(vcm)
+wrdata mismatch_tran.dat src v(out)
+destroy all
+
+* the coupling poles sit at millihertz, far below the cut-off read here
+ac dec 40 0.5 5k
+let response = v(out)
+wrdata mismatch_ac.dat response
+.endc
+.end

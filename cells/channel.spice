@@ -1,0 +1,28 @@
+* channel.spice - one recording channel, top level
+*==============================================================================
+* Channel: preamplifier to column line
+*==============================================================================
+.subckt channel inp inn vcm out sel vdd vddl vss ipre isf ics ilf ihf ifiltr iout
+
+* signal chain
+XPA   inp     inn     pa_out  vdd vss ipre                 preamp
+XSF   pa_out  cs_out  vdd vss isf ics                      sfcs
+XBP1  cs_out  bp1_out vdd vss ilf ihf ifiltr               bandpass
+XBP2  bp1_out bp2_out vdd vss ilf ihf ifiltr               bandpass
+XOA   bp2_out oa_out  vdd vss iout                         outamp
+XSW   oa_out  out     sel vdd vddl vss                     colsw
+
+* electrode leads under the passivation, to the bath
+XCinp inp     vcm     cparasitic c=0.8p
+XCinn inn     vcm     cparasitic c=0.8p
+
+* nets between blocks, estimated from their lengths
+XCpa  pa_out  vss     cparasitic c=40f
+XCcs  cs_out  vss     cparasitic c=40f
+XCbp1 bp1_out vss     cparasitic c=40f
+XCbp2 bp2_out vss     cparasitic c=40f
+XCoa  oa_out  vss     cparasitic c=30f
+
+* this channel's stretch of the column line
+XCcol out     vss     cparasitic c=60f
+.ends channel

@@ -1,0 +1,139 @@
+.. design_review.rst - findings on the channel plan and where they are covered
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan was broken by hand calculation before any circuit was drawn, and a second reading of
+the plan and the specification added three cases (R1 to R3). Each finding that held is listed
+below with the failing case, its severity, the fix taken into the circuit and the bench or run
+that shows it. No requirement was eased for any of them.
+
+2 Findings
+----------
+
+The table below lists every finding. "Bench" names a deck in ``benches/``; its rows run at the
+five corners of the specification unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - G = 0.8 with fL of 8 to 15 Hz and fH of 4 to 6 kHz needs fH/fL = (1 + Kvd)/(1 - G) of
+       about 1000 to 2000, which no stage can give; the stated channel edges were also wrong.
+     - blocker
+     - fH near 6 kHz a stage and fL = fH (1 - G)/(1 + Kvd), near 4 Hz; channel edges near
+       6 Hz and 3.9 kHz.
+     - gain bench (flat_30hz_db, flat_2khz_db); mismatch bench (f_low_hz)
+   * - DR2
+     - Pseudo-resistors in weak inversion conduct exponentially in VDS; 22 mV across Rhf gives
+       about 8% HD2 in the first stage.
+     - blocker
+     - Rlf and Rhf in strong inversion with an overdrive of at least 0.4 V; sigma(R)/R is then
+       sigma(Vt)/Vov.
+     - thd bench (thd_pct, least pseudo-resistor overdrive)
+   * - DR3
+     - With fixed bias currents 1/gm does not track rhigh, and the gain spreads 7 dB over
+       corners against a 4 dB window.
+     - blocker
+     - ipre, ics and iout are V/R of a kit rhigh in the benches, as the column's generator
+       gives them; gm share at most 25% in PA and CS and 10% in OA.
+     - gain bench, each stage's gain at every corner
+   * - DR4
+     - The gain split counted one follower where the chain has five, so the typical gain was
+       58 dB or less.
+     - blocker
+     - Every follower and divider is in the budget; OA pair gain raised to 7.7.
+     - gain bench, each stage's gain
+   * - DR5
+     - A self-biased PA load leaves the low drain 80 mV out of saturation under offset at
+       ff_hot.
+     - blocker
+     - Common-mode loop holding the load midpoint at 1.15 V with degenerated NMOS sinks.
+     - offset bench (drop_pct and the least PA saturation margin) at +-10 mV
+   * - DR6
+     - The PA common-mode loop had 15 to 24 deg of margin and no row looked at it.
+     - major
+     - Capacitors across the load halves; row stability_cm on every common-mode loop.
+     - stability bench (cm_pm_deg)
+   * - DR7
+     - The PA sinks' gate noise dominated the channel noise (3.9 to 5.6 uV).
+     - major
+     - Sinks degenerated to gm Rn of about 3; input pair of at least 2 x 800 um^2.
+     - noise bench, contributions by block
+   * - DR8
+     - The band-pass gain formula left out the amplifier's input capacitance, putting the
+       channel 2 to 3.6 dB high.
+     - major
+     - Cx and Cy in the formula and kept small; Clf bottom plate on the amplifier output, Chf
+       bottom plate on ground.
+     - gain bench (bp1_gain, bp2_gain); schematic against extracted once drawn (pending)
+   * - DR9
+     - The Miller loop has two unity crossings, the record bench never saw a neighbour on the
+       column, and an offset step inside a transient saturates the CS for seconds.
+     - minor
+     - Margin read at the upper falling crossing with the real load; neighbour at 2.0 V in the
+       other 64 slots; offset as a second operating point.
+     - stability, record and offset benches
+   * - DR10
+     - After power-up or an offset step the coupling nodes take tens of seconds, and every
+       bench starts from an operating point.
+     - major
+     - A power-up bench from 0 V without an operating point; the model carries the recovery
+       (pending).
+     - powerup bench (no row)
+   * - DR11
+     - The mismatch allocation was looser than the kit's matching data allow.
+     - minor
+     - rhigh of a gain ratio at least 600 um^2; Miller input devices at least 900 um^2.
+     - mismatch bench, 30 fixed seeds at tt
+   * - DR12
+     - ngspice's default gmin exceeds the conductance of the pseudo-resistors and could set
+       the coupling pole.
+     - check
+     - One run of the gain and powerup benches with gmin of 1e-15 S.
+     - design notes, gmin run
+   * - DR13
+     - A CS stage built as half of a tail-fed pair needs 2.9 V.
+     - minor
+     - One degenerated leg with its bias from a replica.
+     - gain and thd benches at ss_cold
+   * - DR14
+     - The power lines added to 195 uA, not 215 uA.
+     - minor
+     - Corrected.
+     - power bench
+   * - DR15
+     - Simulating the 1.3 MHz slot clock with a transistor sequencer costs too much CPU time.
+     - minor
+     - The record bench drives this channel's select and one neighbour's; the sequencer is to
+       act through d_cosim once built (pending).
+     - record bench run time in the closing note
+   * - R1
+     - A PMOS Miller pair with its inputs at the follower output (1.9 V or more) has no room
+       for its tail at ss_cold and 3.0 V once 0.25 to 0.5 V of signal is added.
+     - major
+     - NMOS input pair with a PMOS load, whose input range covers 1.4 to 2.4 V at 3.0 V.
+     - band-pass block bench at 1 Vpp, ss_cold; thd bench
+   * - R2
+     - A fixed pseudo-resistor stack tunes as 1/Vov, so the promised 1 to 50 Mohm range is
+       about 1.75:1 within the headroom, and no row sweeps the band currents.
+     - major
+     - Stacks sized for a few megohms at the largest overdrive, tens of megohms in moderate
+       inversion; a sweep of ilf and ihf.
+     - tuning sweep (pending)
+   * - R3
+     - A start-up bench that compares with the values at 2 ms passes a common-mode loop that
+       latched at a rail.
+     - major
+     - Settling judged against the operating point; coupling capacitors preset to their
+       operating-point charge.
+     - startup bench (settle_us)
