@@ -3,7 +3,7 @@
 * Gain bench: three tones, fitted over whole periods after 0.3 s
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0
 Vsig   bath_rec sig3 sin(0 200u 500 0 0 0)

@@ -3,7 +3,7 @@
 * Mismatch bench: 500 Hz gain by transient, lower cut-off by AC sweep
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0
 Vsig   bath_rec vcm dc 0 ac 1 sin(0 200u 500 0 0 0)

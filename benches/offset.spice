@@ -3,7 +3,7 @@
 * Offset bench: gain at voff against gain at zero, each from its own op
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear
 .param voff=0
 .param vtest=0
 

@@ -3,7 +3,7 @@
 * Record bench: 65 slots at 20 kS/s, a neighbour in the other 64
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 .param frame=50u
 .param slot={frame/65}

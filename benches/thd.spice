@@ -3,7 +3,7 @@
 * THD bench: 10 periods after 10 ms of settling, harmonics 2 to 5
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0
 Vsig   bath_rec vcm sin(0 0.5m 1k 0 0 0)

@@ -4,107 +4,112 @@
 .subckt bandpass in out vdd vss ilf ihf ifiltr
 
 *==============================================================================
-* Bias mirrors
+* Bias from ifiltr
 *==============================================================================
-* The NMOS unit is w=2u l=10u at 1 uA, the PMOS unit w=10u l=10u at 1 uA.
+* The NMOS unit is 5u/10u at 1 uA. ifiltr is shared by both stages.
+XNF1   ifiltr ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ pin diode, 2 units
+XNF2   ifiltr ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1
+XNT1   tail   ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ Miller tail, 2 units
+XNT2   tail   ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1
+XNP1   pb     ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ PMOS bias branch, unit
+XNV1   vb     ifiltr vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ VB branch, unit
 
-* ifiltr, 2 uA
-XNF1   ifiltr ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ input diode, unit
-XNF2   ifiltr ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ input diode, unit
-XNT1   tail   ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ Miller tail, 4 units
-XNT2   tail   ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1
-XNT3   tail   ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1
-XNT4   tail   ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1
-XNP1   pb     ifiltr vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ PMOS bias branch
+* The PMOS unit is wide, so the follower source keeps vin within 0.3 V of vdd.
+XPB1   pb     pb     vdd    vdd sg13_hv_pmos w=20u l=5u  ng=2  $ PMOS diode, unit
+XPF1   vin    pb     vdd    vdd sg13_hv_pmos w=20u l=5u  ng=2  $ follower source, 3 units
+XPF2   vin    pb     vdd    vdd sg13_hv_pmos w=20u l=5u  ng=2
+XPF3   vin    pb     vdd    vdd sg13_hv_pmos w=20u l=5u  ng=2
 
-* PMOS side
-XPB1   pb     pb     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1  $ PMOS diode, unit
-XPF1   vin    pb     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1  $ follower source, 2 units
-XPF2   vin    pb     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1
-XPV1   vb     pb     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1  $ VB branch, unit
-
-* ilf and ihf, 1 uA each
-XNDL   ilf    ilf    vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ input diode, unit
-XNSL   vgl    ilf    vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ Rlf gate sink, unit
-XNDH   ihf    ihf    vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ input diode, unit
-XNSH   vgh    ihf    vss    vss sg13_hv_nmos w=2u  l=10u ng=1  $ Rhf gate sink, unit
+*==============================================================================
+* VB replica
+*==============================================================================
+* XPV2 copies the follower at the same current density, so vin sits one
+* XPV1 Vsg below vdd and keeps its headroom at 3.0 V.
+XPV1   vr     vr     vdd    vdd sg13_hv_pmos w=40u l=10u ng=4  $ sets vdd - vin near 0.8 V
+XPV2   vb     vb     vr     vr  sg13_hv_pmos w=4u  l=2u  ng=1  $ follower unit, own well
 
 *==============================================================================
 * Input coupling and follower
 *==============================================================================
-* VB is one NMOS diode of w/l 1u/20u at 1 uA, so vin = VB + Vsg sits near 2 V.
+XCC1   in     g      cap_cmim w=36.51u l=36.51u                  $ Cc, 2 pF unit
+XCC2   in     g      cap_cmim w=36.51u l=36.51u                  $ Cc, 2 pF unit
 
-XNV1   vb     vb     nv     vss sg13_hv_nmos w=1u  l=10u ng=1  $ VB diode, upper half
-XNV2   nv     vb     vss    vss sg13_hv_nmos w=1u  l=10u ng=1  $ VB diode, lower half
+* Both pseudo-resistor devices sit in one n-well on VB, so no well leakage
+* reaches the coupling node.
+XPRA   vb     pm     pm     vb  sg13_hv_pmos w=2u  l=0.5u ng=1  $ about 1T at zero bias
+XPRB   g      pm     pm     vb  sg13_hv_pmos w=2u  l=0.5u ng=1  $ about 1T at zero bias
 
-XCC1   g      in     cap_cmim w=36.51u l=36.51u                   $ Cc, 2 pF unit
-XCC2   g      in     cap_cmim w=36.51u l=36.51u                   $ Cc, 2 pF unit
-
-XPRA   pm     pm     vb     vb  sg13_hv_pmos w=1u   l=2u  ng=1  $ pseudo-resistor, VB side
-XPRB   pm     pm     g      g   sg13_hv_pmos w=1u   l=2u  ng=1  $ pseudo-resistor, gate side
-
-XPS    vss    g      vin    vin sg13_hv_pmos w=10u l=2u  ng=1  $ follower, own n-well
+XPS1   vss    g      vin    vin sg13_hv_pmos w=4u  l=2u  ng=1  $ follower, 3 units
+XPS2   vss    g      vin    vin sg13_hv_pmos w=4u  l=2u  ng=1
+XPS3   vss    g      vin    vin sg13_hv_pmos w=4u  l=2u  ng=1
 
 *==============================================================================
 * Pseudo-resistor gate drive
 *==============================================================================
-* Each gate sits one NMOS Vgs below vin, so Vsg of the stack follows the
-* tuning current and not the signal.
+* Each gate sits one NMOS Vgs below vin. The followers sit in their own
+* isolated p-wells on their sources, so the gate tracks vin at unity gain and
+* Vsg of the stack is set by the tuning current alone.
+XNDL   ilf    ilf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ pin diode, unit
+XNSL   vgl    ilf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ Rlf gate sink
+XNOL   vdd    vin    vgl    vgl sg13_hv_nmos w=0.7u l=10u ng=1 $ Vgs = Vtp + 0.5 at 1 uA
 
-XNOL   vdd    vin    vgl    vss sg13_hv_nmos w=2u  l=10u ng=1  $ Rlf gate follower
-XNOH   vdd    vin    vgh    vss sg13_hv_nmos w=2u  l=10u ng=1  $ Rhf gate follower
-
-*==============================================================================
-* Rhf, 4 segments
-*==============================================================================
-* Stacks share one n-well on vin and carry no DC.
-
-XRH1   vin    vgh    rh1    vin sg13_hv_pmos w=0.3u l=10u ng=1  $ narrow for high R
-XRH2   rh1    vgh    rh2    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRH3   rh2    vgh    rh3    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRH4   rh3    vgh    y      vin sg13_hv_pmos w=0.3u l=10u ng=1
+XNDH   ihf    ihf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ pin diode, unit
+XNSH   vgh    ihf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ Rhf gate sink
+XNOH   vdd    vin    vgh    vgh sg13_hv_nmos w=0.7u l=10u ng=1 $ Vgs = Vtp + 0.5 at 1 uA
 
 *==============================================================================
-* Rlf, 10 segments
+* Rhf, 5 segments
 *==============================================================================
+* Both stacks share one n-well on vin and carry no DC. Every segment is the
+* same device, so Rlf/Rhf is the segment count ratio 17/5.
+XRH1   vin    vgh    rh1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 1.3M at Vov 0.5, 5 for 6.4M
+XRH2   rh1    vgh    rh2    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRH3   rh2    vgh    rh3    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRH4   rh3    vgh    rh4    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRH5   rh4    vgh    y      vin sg13_hv_pmos w=0.35u l=10u ng=1
 
-XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.3u l=10u ng=1  $ narrow for high R
-XRL2   rl1    vgl    rl2    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL3   rl2    vgl    rl3    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL4   rl3    vgl    rl4    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL5   rl4    vgl    rl5    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL6   rl5    vgl    rl6    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL7   rl6    vgl    rl7    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL8   rl7    vgl    rl8    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL9   rl8    vgl    rl9    vin sg13_hv_pmos w=0.3u l=10u ng=1
-XRL10  rl9    vgl    x      vin sg13_hv_pmos w=0.3u l=10u ng=1
+*==============================================================================
+* Rlf, 17 segments
+*==============================================================================
+XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 17/5 of Rhf for G 0.8
+XRL2   rl1    vgl    rl2    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL3   rl2    vgl    rl3    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL4   rl3    vgl    rl4    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL5   rl4    vgl    rl5    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL6   rl5    vgl    rl6    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL7   rl6    vgl    rl7    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL8   rl7    vgl    rl8    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL9   rl8    vgl    rl9    vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL10  rl9    vgl    rl10   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL11  rl10   vgl    rl11   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL12  rl11   vgl    rl12   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL13  rl12   vgl    rl13   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL14  rl13   vgl    rl14   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL15  rl14   vgl    rl15   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL16  rl15   vgl    rl16   vin sg13_hv_pmos w=0.35u l=10u ng=1
+XRL17  rl16   vgl    x      vin sg13_hv_pmos w=0.35u l=10u ng=1
 
 *==============================================================================
 * Miller amplifier
 *==============================================================================
-* NMOS pair, because a PMOS pair has no headroom above a 1.9 V input at
-* ss_cold and 3.0 V. x is the inverting input on the output side.
+* NMOS pair, because a PMOS pair has no headroom above a 2 V input at 3.0 V.
+* Its isolated p-well is tied to the tail to keep Cx and Cy small.
+XMY    nd     y      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
+XMX    out    x      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
 
-XMY1   nd     y      tail   vss sg13_hv_nmos w=450u l=2u ng=45  $ pair, 900 um2 for offset
-XMX1   out    x      tail   vss sg13_hv_nmos w=450u l=2u ng=45  $ pair, 900 um2 for offset
-
-XML1   nd     nd     nl1    vdd sg13_hv_pmos w=10u l=10u ng=1  $ load diode, sets Kvd
-XML2   nl1    nd     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1
-XMO1   out    nd     no1    vdd sg13_hv_pmos w=10u l=10u ng=1  $ load output, sets Kvd
-XMO2   no1    nd     vdd    vdd sg13_hv_pmos w=10u l=10u ng=1
+XML    nd     nd     vdd    vdd sg13_hv_pmos w=8u l=0.8u  ng=2  $ load diode, L=0.8u sets Kvd near 300
+XMO    out    nd     vdd    vdd sg13_hv_pmos w=8u l=0.8u  ng=2  $ load output, matches diode
 
 *==============================================================================
-* Filter capacitors and loop probe
+* Filter capacitors
 *==============================================================================
-* Vmil and Imil stay zero except in the stability testbench.
-
-Vmil   out    clfb   0
-Imil   vss    clfb   0
-
-XCL1   x      clfb   cap_cmim w=36.51u l=36.51u                   $ Clf, 2 pF unit
-XCL2   x      clfb   cap_cmim w=36.51u l=36.51u                   $ Clf, 2 pF unit
-XCL3   x      clfb   cap_cmim w=36.51u l=36.51u                   $ Clf, 2 pF unit
-XCH1   y      vss    cap_cmim w=36.51u l=36.51u                   $ Chf, 2 pF unit
-XCH2   y      vss    cap_cmim w=36.51u l=36.51u                   $ Chf, 2 pF unit
+* The plate with the model's series resistor faces the driven side (out, vss).
+* On x or y that resistor leaves a pivot that the operating point cannot
+* resolve. Clf's bottom plate is then on x and adds to Cx in layout.
+XCL1   out    x      cap_cmim w=36.51u l=36.51u                  $ Clf, 2 pF unit
+XCL2   out    x      cap_cmim w=36.51u l=36.51u
+XCL3   out    x      cap_cmim w=36.51u l=36.51u
+XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf, 2 pF unit
+XCH2   vss    y      cap_cmim w=36.51u l=36.51u
 
 .ends bandpass

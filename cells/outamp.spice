@@ -7,107 +7,77 @@
 *------------------------------------------------------------------------------
 * Bias mirrors
 *------------------------------------------------------------------------------
-* iout diode, two NMOS units of 2 uA
-XMNin1  iout  iout  vss   vss   sg13_hv_nmos w=2u  l=4u  ng=1 $ mirror unit
-XMNin2  iout  iout  vss   vss   sg13_hv_nmos w=2u  l=4u  ng=1 $ mirror unit
-XMNpb   pbias iout  vss   vss   sg13_hv_nmos w=2u  l=4u  ng=1 $ 2 uA to PMOS diode
+XMNin   iout   iout   vss    vss    sg13_hv_nmos w=8u   l=4u   ng=2  $ 4 uA diode
+XMNpb   pbias  iout   vss    vss    sg13_hv_nmos w=4u   l=4u   ng=1  $ half of iout
+XMPpb   pbias  pbias  vdd    vdd    sg13_hv_pmos w=10u  l=4u   ng=1  $ PMOS unit, 2 uA
 
-* PMOS reference, 2 uA a unit
-XMPpb   pbias pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ low Vdsat unit
-
-*------------------------------------------------------------------------------
-* Bias levels VB and VCM
-*------------------------------------------------------------------------------
-* The levels are 2 uA times rhigh, so they hold over process because iout is
-* V/R of rhigh.
-XMPst   vcmref pbias vdd  vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ one unit
-XRcm    vcmref vb    vss        rhigh w=1u l=90u  b=0 $ VCM - VB, 0.27 V
-XRvb    vb     vss   vss        rhigh w=1u l=212u b=0 $ VB, 0.6 V
+* The reference is 2 uA on rhigh, and iout is V/R of rhigh, so it holds over
+* process and temperature.
+XMPref  vcmref pbias  vdd    vdd    sg13_hv_pmos w=10u  l=4u   ng=1  $ one unit
+XRcm    vcmref vss    vss           rhigh w=1u   l=360u b=0          $ 510k, drains at 1.08 V
 
 *------------------------------------------------------------------------------
 * Input coupling and followers
 *------------------------------------------------------------------------------
-XCc     gin    in                cap_cmim w=51.6u l=51.6u $ Cc 4 pF
+XCc     gin    in                   cap_cmim w=51.6u l=51.6u         $ Cc 4 pF
 
-* pseudo-resistor, gate and well on the middle node
-XMPpr1  gin    prmid prmid prmid sg13_hv_pmos w=1u l=2u ng=1 $ leakage only
-XMPpr2  vb     prmid prmid prmid sg13_hv_pmos w=1u l=2u ng=1 $ leakage only
+* The coupling node rests at vss, the simulator's starting guess, so the
+* operating point converges directly. A pseudo-resistor to a raised VB left
+* ngspice creeping along the subthreshold curve into a transient op.
+XMNpr1  gin    gin    vss    vss    sg13_hv_nmos w=1u   l=4u   ng=1  $ off diode, 15 mHz with Cc at tt
+XMNpr2  vss    vss    gin    vss    sg13_hv_nmos w=1u   l=4u   ng=1  $ antiparallel, symmetric swing
 
-XMPfb   sfin   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ one unit
-XMPfin  vss    gin   sfin  sfin  sg13_hv_pmos w=20u l=2u  ng=2 $ follower, own well
+* Each follower lifts its output by Vsg plus 0.6 V on rhigh, which keeps the
+* pair's tail clear of vdd at ss and its drains in saturation at ff.
+XMPfb   sfin   pbias  vdd    vdd    sg13_hv_pmos w=20u  l=4u   ng=2  $ two units, 4 uA
+XRLSa   sfin   lsa    vss           rhigh w=1u   l=98.5u b=0         $ 140k, 0.6 V level shift
+XMPfin  vss    gin    lsa    lsa    sg13_hv_pmos w=20u  l=2u   ng=2  $ follower, own well
 
-* replica follower for the reference input
-XMPrb   sfref  pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ one unit
-XMPfref vss    vb    sfref sfref sg13_hv_pmos w=20u l=2u  ng=2 $ matches XMPfin
+XMPrb   sfref  pbias  vdd    vdd    sg13_hv_pmos w=20u  l=4u   ng=2  $ two units, 4 uA
+XRLSb   sfref  lsb    vss           rhigh w=1u   l=98.5u b=0         $ matches XRLSa
+XMPfref vss    vss    lsb    lsb    sg13_hv_pmos w=20u  l=2u   ng=2  $ replica of XMPfin
 
 *------------------------------------------------------------------------------
 * Degenerated pair, 6 uA a side
 *------------------------------------------------------------------------------
-XMPt1   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
-XMPt2   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
-XMPt3   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
-XMPt4   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
-XMPt5   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
-XMPt6   tail   pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ tail unit
+XMPt    tail   pbias  vdd    vdd    sg13_hv_pmos w=60u  l=4u   ng=6  $ six units, 12 uA
+XRSa    tail   srca   vss           rhigh w=4u   l=211.5u b=0        $ RS 73k, 0.45 V keeps 1/gm under 10%
+XRSb    tail   srcb   vss           rhigh w=4u   l=211.5u b=0        $ RS 73k, 0.45 V keeps 1/gm under 10%
+XMPa    draina sfin   srca   srca   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
+XMPb    drainb sfref  srcb   srcb   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
 
-XRSa    tail   srca  vss         rhigh w=3.5u l=190u b=0 $ RS, 0.45 V drop
-XRSb    tail   srcb  vss         rhigh w=3.5u l=190u b=0 $ RS, 0.45 V drop
-
-XMPa    draina sfin  srca  srca  sg13_hv_pmos w=160u l=1u ng=16 $ gm share 9%
-XMPb    drainb sfref srcb  srcb  sg13_hv_pmos w=160u l=1u ng=16 $ gm share 9%
-
-* load, no DC
-XRLa    draina mid   vss         rhigh w=1u l=815u b=0 $ RL half, pair gain 6.6
-XRLb    mid    drainb vss        rhigh w=1u l=815u b=0 $ RL half, pair gain 6.6
-XCLa    draina mid               cap_cmim w=18u l=18u $ midpoint tracks drains
-XCLb    drainb mid               cap_cmim w=18u l=18u $ midpoint tracks drains
+XRLa    draina mid    vss           rhigh w=1u   l=788u b=0           $ RL/2, OA gain 6.6
+XRLb    drainb mid    vss           rhigh w=1u   l=788u b=0           $ RL/2, OA gain 6.6
+XCLa    draina mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
+XCLb    drainb mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
+XCmid   mid    vss                  cap_cmim w=36.5u l=36.5u         $ 2 pF, common mode only, 65 deg
 
 *------------------------------------------------------------------------------
 * Common-mode loop
 *------------------------------------------------------------------------------
-XMPe1   etail  pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ error amp tail
-XMPe2   etail  pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ error amp tail
-XRea    etail  esrca vss         rhigh w=1u l=176u b=0 $ gm Re about 12
-XReb    etail  esrcb vss         rhigh w=1u l=176u b=0 $ gm Re about 12
-XMPea   ediode vcmref esrca esrca sg13_hv_pmos w=20u l=2u ng=2 $ reference side
-XMPeb   vss    mid   esrcb esrcb sg13_hv_pmos w=20u l=2u ng=2 $ sense side
-XMNed   ediode ediode rned vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRned   rned   vss   vss         rhigh w=1u l=53u b=0 $ 0.15 V at 2 uA
+* The reference side feeds a diode that the sinks mirror, so the loop has one
+* high-impedance node (the drains) and needs no Miller capacitor.
+XMPet   etail  pbias  vdd    vdd    sg13_hv_pmos w=20u  l=4u   ng=2  $ two units, 4 uA
+XRea    etail  esrca  vss           rhigh w=1u   l=141u b=0          $ 200k, sets loop gm
+XReb    etail  esrcb  vss           rhigh w=1u   l=141u b=0          $ 200k, sets loop gm
+XMPea   ediode vcmref esrca  esrca  sg13_hv_pmos w=20u  l=2u   ng=2  $ reference side
+XMPeb   vss    mid    esrcb  esrcb  sg13_hv_pmos w=20u  l=2u   ng=2  $ sense side
+XMNed   ediode ediode rned   vss    sg13_hv_nmos w=16u  l=4u   ng=2  $ sink unit, 2 uA
+XRned   rned   vss    vss           rhigh w=1u   l=68.5u b=0         $ 97k, 0.2 V
 
-* loop probe, zero in normal use
-Vcmloop ediode sinkg 0
-Icmloop vss    sinkg 0
+* loop-break probe for the stability bench, zero in normal use
+Vcmloop ediode sinkg  0
+Icmloop vss    sinkg  0
 
-* Miller capacitor from the load midpoint to the sink gates, which carries no
-* differential signal, so the loop is one-pole without loading the pair.
-XCm     mid    sinkg             cap_cmim w=18u l=18u $ 0.5 pF, 80 deg
-
-XMNsa1  draina sinkg rna1  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRna1   rna1   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
-XMNsa2  draina sinkg rna2  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRna2   rna2   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
-XMNsa3  draina sinkg rna3  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRna3   rna3   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
-XMNsb1  drainb sinkg rnb1  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRnb1   rnb1   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
-XMNsb2  drainb sinkg rnb2  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRnb2   rnb2   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
-XMNsb3  drainb sinkg rnb3  vss   sg13_hv_nmos w=5u  l=4u  ng=1 $ sink unit
-XRnb3   rnb3   vss   vss         rhigh w=1u l=53u b=0 $ gm Rn about 2
+XMNsa   draina sinkg  rna    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
+XRna    rna    vss    vss           rhigh w=2.92u l=68.5u b=0        $ 97k / 3, 0.2 V lifts sink ro
+XMNsb   drainb sinkg  rnb    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
+XRnb    rnb    vss    vss           rhigh w=2.92u l=68.5u b=0        $ 97k / 3, 0.2 V lifts sink ro
 
 *------------------------------------------------------------------------------
 * Output follower, 20 uA
 *------------------------------------------------------------------------------
-XMPo1   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo2   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo3   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo4   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo5   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo6   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo7   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo8   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo9   out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo10  out    pbias vdd   vdd   sg13_hv_pmos w=8u  l=2u  ng=1 $ bias unit
-XMPo    vss    drainb out  out   sg13_hv_pmos w=100u l=0.5u ng=10 $ low Vsg, own well
+XMPob   out    pbias  vdd    vdd    sg13_hv_pmos w=100u l=4u   ng=10 $ ten units, slews the column up
+XMPo    vss    drainb out    out    sg13_hv_pmos w=30u  l=0.5u ng=3  $ own well, small Cgs for column steps
 
 .ends outamp

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import loop, record, settle, sine, waves, worst
+from measure import loop, record, settle, sine, waves, worst, post_startup
 from measure.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -220,3 +220,31 @@ def test_lower_cutoff_of_a_band_pass():
     assert lower_cutoff(frequency, response) == pytest.approx(6.0, rel=0.02)
     with pytest.raises(MeasureError):
         lower_cutoff(frequency[frequency > 20], response[frequency > 20])
+
+
+def _startup_table(late_fall):
+    time = np.linspace(0, 1e-3, 2001)
+    idd = 150e-6 * (1 - np.exp(-time / 20e-6))
+    common_mode = np.where(time < late_fall, 3.0, 1.15)
+    return {"time": time, "idd": idd, "idd_ref": np.full_like(time, 150e-6),
+            "pa_cm": common_mode, "pa_cm_ref": np.full_like(time, 1.15)}
+
+
+def test_startup_takes_the_slowest_signal():
+    times = post_startup.settle_times(_startup_table(late_fall=200e-6))
+    seconds, settled = times["pa_cm"]
+    assert settled and seconds == pytest.approx(190e-6, abs=1e-6)
+    assert times["idd"][0] == pytest.approx(20e-6 * np.log(20) - 10e-6, rel=0.02)
+
+
+def test_startup_in_a_wrong_state_is_unstarted():
+    table = _startup_table(late_fall=2e-3)
+    seconds, settled = post_startup.settle_times(table)["pa_cm"]
+    assert not settled and seconds == pytest.approx(990e-6)
+
+
+def test_startup_without_reference_fails():
+    table = _startup_table(late_fall=200e-6)
+    del table["pa_cm_ref"]
+    with pytest.raises(MeasureError):
+        post_startup.settle_times(table)

@@ -1,0 +1,47 @@
+* powerup.spice - coupling nodes 20 ms after power-up
+*==============================================================================
+* Power-up bench: no operating point, supplies from 0 V, electrode offset
+*==============================================================================
+.include $ROOT/benches/fixture.spice
+.options method=gear
+.param vtest=0.01
+
+Xel    bath_rec vcm inp inn electrode_pair voff={vtest}
+Vsig   bath_rec vcm 0
+
+Vsel   sel_s   0 {vddl}
+Rsel   sel_s   sel 1k
+
+.control
+set num_threads=1
+
+let supply = @vdd[dc]
+set vdd_param = "$&supply"
+let supply = @vddl[dc]
+set vddl_param = "$&supply"
+save time v(xch.xsf.gate) v(xch.xsf.vb) v(xch.xbp1.g) v(xch.xbp1.vb) v(xch.xbp2.g) v(xch.xbp2.vb) v(xch.xoa.gin) v(xch.xoa.vb)
+
+* each electrode offset from a cold start
+foreach sign pos neg
+  if $sign eq neg
+    alterparam vtest = -0.01
+    reset
+  end
+  alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
+  alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
+  tran 1u 20m 0 20u uic
+  let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
+  let last = error[length(error) - 1]
+  echo "sf_${sign}_mv = $&last"
+  let error = 1e3*(v(xch.xbp1.g) - v(xch.xbp1.vb))
+  let last = error[length(error) - 1]
+  echo "bp1_${sign}_mv = $&last"
+  let error = 1e3*(v(xch.xbp2.g) - v(xch.xbp2.vb))
+  let last = error[length(error) - 1]
+  echo "bp2_${sign}_mv = $&last"
+  let error = 1e3*(v(xch.xoa.gin) - v(xch.xoa.vb))
+  let last = error[length(error) - 1]
+  echo "oa_${sign}_mv = $&last"
+end
+.endc
+.end
