@@ -5,7 +5,7 @@
 .include $ROOT/benches/fixture.spice
 .options method=gear
 .param voff=0
-.param vtest=0
+.param vtest={voff}
 
 Xel    bath_rec vcm inp inn electrode_pair voff={vtest}
 Vsig   bath_rec vcm sin(0 200u 500 0 0 0)
@@ -20,8 +20,6 @@ set wr_vecnames
 save v(bath_rec) v(vcm) v(out)
 
 * with the offset
-alterparam vtest = $&voff
-reset
 tran 5u 20m 0 10u
 linearize
 let src = v(bath_rec) - v(vcm)

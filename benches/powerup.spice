@@ -19,29 +19,41 @@ let supply = @vdd[dc]
 set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
-save time v(xch.xsf.gate) v(xch.xsf.vb) v(xch.xbp1.g) v(xch.xbp1.vb) v(xch.xbp2.g) v(xch.xbp2.vb) v(xch.xoa.gin) v(xch.xoa.vb)
+save time v(xch.xsf.gate) v(xch.xsf.vb) v(xch.xbp1.g) v(xch.xbp1.vb) v(xch.xbp2.g) v(xch.xbp2.vb) v(xch.xoa.gin)
 
 * each electrode offset from a cold start
-foreach sign pos neg
-  if $sign eq neg
-    alterparam vtest = -0.01
-    reset
-  end
-  alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
-  alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
-  tran 1u 20m 0 20u uic
-  let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
-  let last = error[length(error) - 1]
-  echo "sf_${sign}_mv = $&last"
-  let error = 1e3*(v(xch.xbp1.g) - v(xch.xbp1.vb))
-  let last = error[length(error) - 1]
-  echo "bp1_${sign}_mv = $&last"
-  let error = 1e3*(v(xch.xbp2.g) - v(xch.xbp2.vb))
-  let last = error[length(error) - 1]
-  echo "bp2_${sign}_mv = $&last"
-  let error = 1e3*(v(xch.xoa.gin) - v(xch.xoa.vb))
-  let last = error[length(error) - 1]
-  echo "oa_${sign}_mv = $&last"
-end
+alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
+alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
+tran 1u 20m 0 20u uic
+let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
+let last = error[length(error) - 1]
+echo "sf_pos_mv = $&last"
+let error = 1e3*(v(xch.xbp1.g) - v(xch.xbp1.vb))
+let last = error[length(error) - 1]
+echo "bp1_pos_mv = $&last"
+let error = 1e3*(v(xch.xbp2.g) - v(xch.xbp2.vb))
+let last = error[length(error) - 1]
+echo "bp2_pos_mv = $&last"
+let error = 1e3*(v(xch.xoa.gin))
+let last = error[length(error) - 1]
+echo "oa_pos_mv = $&last"
+
+alterparam vtest = -0.01
+reset
+alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
+alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
+tran 1u 20m 0 20u uic
+let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
+let last = error[length(error) - 1]
+echo "sf_neg_mv = $&last"
+let error = 1e3*(v(xch.xbp1.g) - v(xch.xbp1.vb))
+let last = error[length(error) - 1]
+echo "bp1_neg_mv = $&last"
+let error = 1e3*(v(xch.xbp2.g) - v(xch.xbp2.vb))
+let last = error[length(error) - 1]
+echo "bp2_neg_mv = $&last"
+let error = 1e3*(v(xch.xoa.gin))
+let last = error[length(error) - 1]
+echo "oa_neg_mv = $&last"
 .endc
 .end

@@ -20,7 +20,7 @@ Vnsel  nsel_s  0  pulse(0 {vddl} {slot+gap} {edge} {edge} {frame-slot-2*gap-2*ed
 Rnsel  nsel_s  nsel 1k
 
 * neighbour channel's output at the far end of the 1 Vpp range
-Vnb    nb_s    0  2.0
+Vnb    nb_s    0  1.3
 Rnb    nb_s    nb 3k
 XNB    nb out nsel vdd vddl 0 colsw
 

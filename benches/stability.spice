@@ -10,6 +10,19 @@ Vsig   bath_rec vcm 0
 Vsel   sel_s   0 {vddl}
 Rsel   sel_s   sel 1k
 
+* Miller loop break: the stage's own Clf is switched off below and this copy,
+* in the same orientation, closes the loop through a zero-valued probe
+Vmil1  xch.bp1_out  mil1  0
+Imil1  0     mil1   0
+XClf1a mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
+XClf1b mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
+XClf1c mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
+Vmil2  xch.bp2_out  mil2  0
+Imil2  0     mil2   0
+XClf2a mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
+XClf2b mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
+XClf2c mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -39,23 +52,30 @@ wrdata loop_oa_i.dat iprobe
 alter @i.xch.xoa.icmloop[acmag] = 0
 
 * Miller loops of both band-pass stages, each with its real load
-alter @v.xch.xbp1.vmil[acmag] = 1
+alter @c.xch.xbp1.xcl1.c1[w] = 1e-9
+alter @c.xch.xbp1.xcl2.c1[w] = 1e-9
+alter @c.xch.xbp1.xcl3.c1[w] = 1e-9
+alter @c.xch.xbp2.xcl1.c1[w] = 1e-9
+alter @c.xch.xbp2.xcl2.c1[w] = 1e-9
+alter @c.xch.xbp2.xcl3.c1[w] = 1e-9
+op
+alter @vmil1[acmag] = 1
 ac dec 40 0.01 1G
-wrdata loop_bp1_v.dat v(xch.bp1_out) v(xch.xbp1.clfb)
-alter @v.xch.xbp1.vmil[acmag] = 0
-alter @i.xch.xbp1.imil[acmag] = 1
+wrdata loop_bp1_v.dat v(xch.bp1_out) v(mil1)
+alter @vmil1[acmag] = 0
+alter @imil1[acmag] = 1
 ac dec 40 0.01 1G
-let iprobe = -v.xch.xbp1.vmil#branch
+let iprobe = -vmil1#branch
 wrdata loop_bp1_i.dat iprobe
-alter @i.xch.xbp1.imil[acmag] = 0
+alter @imil1[acmag] = 0
 
-alter @v.xch.xbp2.vmil[acmag] = 1
+alter @vmil2[acmag] = 1
 ac dec 40 0.01 1G
-wrdata loop_bp2_v.dat v(xch.bp2_out) v(xch.xbp2.clfb)
-alter @v.xch.xbp2.vmil[acmag] = 0
-alter @i.xch.xbp2.imil[acmag] = 1
+wrdata loop_bp2_v.dat v(xch.bp2_out) v(mil2)
+alter @vmil2[acmag] = 0
+alter @imil2[acmag] = 1
 ac dec 40 0.01 1G
-let iprobe = -v.xch.xbp2.vmil#branch
+let iprobe = -vmil2#branch
 wrdata loop_bp2_i.dat iprobe
 .endc
 .end

@@ -46,8 +46,8 @@ XRSb    tail   srcb   vss           rhigh w=4u   l=211.5u b=0        $ RS 73k, 0
 XMPa    draina sfin   srca   srca   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
 XMPb    drainb sfref  srcb   srcb   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
 
-XRLa    draina mid    vss           rhigh w=1u   l=788u b=0           $ RL/2, OA gain 6.6
-XRLb    drainb mid    vss           rhigh w=1u   l=788u b=0           $ RL/2, OA gain 6.6
+XRLa    draina mid    vss           rhigh w=1u   l=697u b=0           $ RL/2, OA gain 5.85 for 60.2 dB
+XRLb    drainb mid    vss           rhigh w=1u   l=697u b=0           $ RL/2, OA gain 5.85 for 60.2 dB
 XCLa    draina mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
 XCLb    drainb mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
 XCmid   mid    vss                  cap_cmim w=36.5u l=36.5u         $ 2 pF, common mode only, 65 deg

@@ -31,8 +31,8 @@ XRSn    tail  sn    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V 
 
 XRLp    dp    mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
 XRLn    out   mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
-XCLp    dp    mid   cap_cmim w=28u l=28u                          $ 1.2 pF, mid tracks drains
-XCLn    out   mid   cap_cmim w=28u l=28u                          $ 1.2 pF, mid tracks drains
+XCLp    dp    mid   cap_cmim w=44.7u l=44.7u                      $ 3 pF, mid tracks drains
+XCLn    out   mid   cap_cmim w=44.7u l=44.7u                      $ 3 pF, mid tracks drains
 
 * Most of each sink is a fixed mirror. Only one tenth is steered by the loop,
 * so the loop sees little gate capacitance.
@@ -42,9 +42,9 @@ XMsinkn out   ipre  snn   vss sg13_hv_nmos w=180u l=10u ng=18   $ 18 units, 18 u
 XRsinkn snn   vss   vss   rhigh w=18u l=183.4u b=0              $ 250k / 18
 
 XMtrimp dp    cmsink stp  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
-XRtrimp stp   vss   vss   rhigh w=2u  l=180.1u b=0              $ 250k / 2
+XRtrimp stp   vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, halves the loop gm
 XMtrimn out   cmsink stn  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
-XRtrimn stn   vss   vss   rhigh w=2u  l=180.1u b=0              $ 250k / 2
+XRtrimn stn   vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, halves the loop gm
 
 *------------------------------------------------------------------------------
 * Common-mode loop
@@ -69,7 +69,7 @@ XRcmo   scmo  vss   vss   rhigh w=1u  l=176.5u b=0              $ 250k
 * would otherwise reach the single-ended output, and leaves the loop one-pole
 * near its crossing.
 XRz     cmdrive cz  vss   rhigh w=1u  l=141.2u b=0              $ Rz 200k
-XCi     cz    vss   cap_cmim w=89.5u l=89.5u                      $ Ci 12 pF, zero near 66 kHz
+XCi     cz    vss   cap_cmim w=115.5u l=115.5u                    $ Ci 20 pF, zero near 40 kHz
 
 * zero-valued loop-break probe for the stability bench
 Vcmloop cmdrive cmsink 0
