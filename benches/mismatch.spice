@@ -23,7 +23,7 @@ wrdata mismatch_tran.dat src v(out)
 destroy all
 
 * the coupling poles sit at millihertz, far below the cut-off read here
-ac dec 40 0.5 5k
+ac dec 40 0.01 5k
 let response = v(out)
 wrdata mismatch_ac.dat response
 .endc

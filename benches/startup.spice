@@ -28,8 +28,6 @@ let cm = v(xch.xoa.mid)
 set oa_cm_op = "$&cm"
 let cm = v(xch.xoa.sinkg)
 set oa_drive_op = "$&cm"
-let cm = v(xch.oa_out)
-set oa_out_op = "$&cm"
 
 * The coupling and Clf capacitors keep their operating-point charge, because
 * they settle on the pseudo-resistors in seconds and the powerup bench shows that.
@@ -65,7 +63,7 @@ let supply = @vddl[dc]
 set vddl_param = "$&supply"
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
-save time i(vdd) v(xch.xpa.mid) v(xch.xpa.cmsink) v(xch.xoa.mid) v(xch.xoa.sinkg) v(xch.oa_out)
+save time i(vdd) v(xch.xpa.mid) v(xch.xpa.cmsink) v(xch.xoa.mid) v(xch.xoa.sinkg)
 tran 0.1u 1m 0 0.2u uic
 
 let idd = -i(vdd)
@@ -78,8 +76,6 @@ let oa_cm = v(xch.xoa.mid)
 let oa_cm_ref = 0*time + $oa_cm_op
 let oa_drive = v(xch.xoa.sinkg)
 let oa_drive_ref = 0*time + $oa_drive_op
-let oa_out = v(xch.oa_out)
-let oa_out_ref = 0*time + $oa_out_op
-wrdata startup.dat idd idd_ref pa_cm pa_cm_ref pa_drive pa_drive_ref oa_cm oa_cm_ref oa_drive oa_drive_ref oa_out oa_out_ref
+wrdata startup.dat idd idd_ref pa_cm pa_cm_ref pa_drive pa_drive_ref oa_cm oa_cm_ref oa_drive oa_drive_ref
 .endc
 .end

@@ -6,13 +6,78 @@ Design notes
 1 Design failures
 -----------------
 
-Each failure met while designing is listed below with its cause and the fix taken. The run
-that showed it is named in each entry.
+Each failure met while designing the first cut is listed below with its cause and the fix
+taken. Block figures come from block testbenches run outside CI at the corner named; channel
+figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
 
-1.1 Operating point fell back to a transient
-    The first whole-channel operating point (tt, schematic, draft blocks) reported a singular
-    matrix at an internal gate node of the PA common-mode amplifier, failed gmin and source
-    stepping, and ngspice silently continued with a transient operating point. The coupling
-    nodes and the band-pass amplifiers came out near the rails. Every block was then benched
-    alone with the rule that its operating point converges without any fallback before it
-    joins the channel.
+1.1 Operating point fell back to a transient (channel, tt)
+    The first whole-channel operating point reported a singular matrix inside the PA
+    common-mode amplifier, failed gmin and source stepping, and ngspice went on with a
+    transient operating point that left the coupling nodes and both band-pass amplifiers near
+    the rails. Every block was then benched alone, with the rule that its operating point
+    converges without that fallback before it joins the channel.
+
+1.2 Series resistor of cap_cmim on a high-impedance node (SFCS, band-pass, tt and cold)
+    The kit's cap_cmim puts 55 mohm in series with its PLUS terminal. On the SFCS coupling
+    node, held only by teraohms, that resistor leaves a pivot of about 1e-14 S after
+    elimination and the operating point fails. The same happened with Clf on x and Chf on y
+    in the band-pass stage. PLUS now faces the driven node in every coupling, Clf and Chf
+    capacitor. The bottom plate of Clf is therefore on x, which adds to Cx once drawn.
+
+1.3 Zero-valued probe in the Miller loop (band-pass, ff_cold)
+    A 0 V source between the Miller output and Clf, kept for the stability bench, was enough
+    to stop the operating point at ff_cold. The probe was moved out of the cell. The stability
+    bench switches the stage's own Clf off and closes the loop through an identical copy and
+    its own probe.
+
+1.4 Operating point at the cold corners (channel, ss_cold and ff_cold)
+    With a reltol of 1e-4 the channel's operating point failed at both cold corners, where
+    the plain pseudo-resistors reach tens of teraohms and the coupling nodes cannot meet the
+    voltage tolerance. The channel is simulated at ngspice's default reltol of 1e-3, which
+    converges at all five corners and at the crossings tried (tt 3.0 V 0 C, ss 3.6 V 0 C,
+    ff 3.0 V 70 C, tt 3.6 V 70 C). A regulated pseudo-resistor of about 20 Gohm was tried
+    instead and made convergence worse, because its current saturates away from zero VDS.
+
+1.5 Coupling node of the output amplifier
+    Every MOS pseudo-resistor to a raised VB stopped the output amplifier's operating point.
+    Its coupling node now rests at vss on two antiparallel NMOS diodes, which is also the
+    simulator's starting guess, and the follower makes the level with an rhigh shift of
+    0.6 V in its source.
+
+1.6 PA common-mode noise (PA, tt)
+    A common-mode loop with a diode-coupled trim left the drains' common-mode impedance near
+    170 kohm, and tail and mirror noise reached the single-ended output, 6.7 uV in all. The
+    error amplifier now integrates on Ci below an Rz zero, which gives about 50 dB of loop
+    gain at 2 kHz. The PA and SFCS noise fell to 2.26 uV.
+
+1.7 PA common-mode phase margin (channel, tt and ff_hot)
+    In the channel the PA loop had 44.7 deg at tt, below the block bench's figure, which had
+    taken the current injection with the wrong sign. The non-dominant pole sits at the RL
+    midpoint, loaded by the error amplifier's gates. CL was raised from 1.2 to 3 pF, Ci from
+    12 to 20 pF and the trim degeneration doubled, giving 53 to 58 deg at tt, ss_cold and
+    ff_hot.
+
+1.8 OA common-mode loop and linearity (OA, tt)
+    The OA loop had 25 deg because its crossing sat at 2.3 MHz next to the mirror pole; 2 pF
+    from the RL midpoint to vss, which loads only the common mode, gives 64 to 70 deg. THD at
+    0.5 V peak was 0.32% because the sinks' output resistance loaded RL/2; longer, wider sinks
+    with 0.2 V of degeneration give 0.17%.
+
+1.9 Gain above the plan (channel, tt)
+    The first integrated gain was 61.25 dB, because the followers give 0.97 to 1.0 instead of
+    0.95. The OA load halves were cut from 788 to 697 um, and the channel reads 60.27 dB.
+
+1.10 Band-pass stage sizes (band-pass, tt)
+    Segment resistance came out three times below the hand estimate, because a sweep's gate
+    voltage was taken for Vsg; the segments are now 0.35/10 um, 5 for Rhf and 17 for Rlf.
+    Kvd was 650 to 1200 with a 20 um long load, so the load is now 0.8 um long. The Miller
+    pair sat at its saturation edge at ff_hot until it was lengthened to 90/10 um.
+
+2 Simulation checks
+-------------------
+
+2.1 gmin and the coupling pole
+    The gain and power-up benches were run once at tt with ``.options gmin=1e-15`` added. The
+    gain bench gave 60.2674 dB with flat_30hz_db of -0.0467 dB against 60.2676 dB and
+    -0.0467 dB at the default gmin, and the power-up coupling-node errors at 20 ms agreed to
+    the printed digits. The coupling pole is therefore not set by gmin.

@@ -73,15 +73,17 @@ five corners of the specification unless the row says otherwise.
      - The band-pass gain formula left out the amplifier's input capacitance, putting the
        channel 2 to 3.6 dB high.
      - major
-     - Cx and Cy in the formula and kept small; Clf bottom plate on the amplifier output, Chf
-       bottom plate on ground.
+     - Cx and Cy in the formula and kept small; pair body on its common source. Clf and Chf
+       were later turned so that the model's series resistor faces the driven side (design
+       notes, section 1.2), which puts Clf's bottom plate on x; the drawn stage must count it
+       in Cx.
      - gain bench (bp1_gain, bp2_gain); schematic against extracted once drawn (pending)
    * - DR9
      - The Miller loop has two unity crossings, the record bench never saw a neighbour on the
        column, and an offset step inside a transient saturates the CS for seconds.
      - minor
-     - Margin read at the upper falling crossing with the real load; neighbour at 2.0 V in the
-       other 64 slots; offset as a second operating point.
+     - Margin read at the upper falling crossing with the real load; neighbour 0.5 V below the
+       OA output level in the other 64 slots; offset as a second operating point.
      - stability, record and offset benches
    * - DR10
      - After power-up or an offset step the coupling nodes take tens of seconds, and every
@@ -122,18 +124,18 @@ five corners of the specification unless the row says otherwise.
        for its tail at ss_cold and 3.0 V once 0.25 to 0.5 V of signal is added.
      - major
      - NMOS input pair with a PMOS load, whose input range covers 1.4 to 2.4 V at 3.0 V.
-     - band-pass block bench at 1 Vpp, ss_cold; thd bench
+     - bpswing bench (row bp_swing_thd of the project's configuration) at every corner
    * - R2
      - A fixed pseudo-resistor stack tunes as 1/Vov, so the promised 1 to 50 Mohm range is
        about 1.75:1 within the headroom, and no row sweeps the band currents.
      - major
-     - Stacks sized for a few megohms at the largest overdrive, tens of megohms in moderate
-       inversion; a sweep of ilf and ihf.
-     - tuning sweep (pending)
+     - Stacks sized for 2.9 Mohm at four times the default band current and 42 Mohm at a
+       quarter of it, in moderate inversion; the default keeps an overdrive of 0.5 V.
+     - tuning bench (rows bp_tuning_low and bp_tuning_high of the project's configuration)
    * - R3
      - A start-up bench that compares with the values at 2 ms passes a common-mode loop that
        latched at a rail.
      - major
      - Settling judged against the operating point; coupling capacitors preset to their
        operating-point charge.
-     - startup bench (settle_us)
+     - startup bench (settle_us, and one started flag for each watched signal)
