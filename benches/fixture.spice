@@ -20,10 +20,6 @@ Vddb   vddb    0       {vdd}
 Vbath  vcm_s   0       1.3
 Rbath  vcm_s   vcm     100
 
-* The electrodes hold the inputs through a gigaohm only, so the operating point
-* starts them at the bath instead of 0 V.
-.nodeset v(inp)=1.3 v(inn)=1.3
-
 * bench currents: V/R of a kit rhigh where gain rides on them
 Xipre  ipre    vddb 0  vrbias vref=0.3535
 Xisf   isf     vddb    ibias  idc=2u

@@ -3,6 +3,7 @@
 * Gain bench: three tones, fitted over whole periods after 0.3 s
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/opstart.spice
 .options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0

@@ -3,6 +3,7 @@
 * Mismatch bench: 500 Hz gain by transient, lower cut-off by AC sweep
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/opstart.spice
 .options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0

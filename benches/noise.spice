@@ -3,6 +3,7 @@
 * Noise bench: .noise from 30 Hz to 2 kHz on the schematic
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/opstart.spice
 
 * electrodes shorted
 Vsig   inp     vcm     dc 0 ac 1

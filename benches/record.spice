@@ -3,6 +3,7 @@
 * Record bench: 65 slots at 20 kS/s, a neighbour in the other 64
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/opstart.spice
 .options method=gear
 
 .param frame=50u
@@ -29,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(bath_rec) v(vcm)
-tran 10n 5.02m 0 200n
+tran 10n 3.02m 0 200n
 let src = v(bath_rec) - v(vcm)
 wrdata record.dat src v(out)
 .endc

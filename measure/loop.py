@@ -22,13 +22,9 @@ def loop_gain(v_driver, v_load, i_driver):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the highest frequency where |T| falls through 1."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must rise over at least three points")
-    magnitude = np.abs(gain)
+def _upper_crossing(frequency, gain):
+    """Index and interpolation share of the highest point where |T| falls through 1."""
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
     falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if falling.size == 0:
         raise MeasureError("the loop gain never falls through unity")
@@ -36,7 +32,16 @@ def phase_margin(frequency, gain):
 
     # interpolate on log frequency and log magnitude
     low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
-    share = low / (low - high)
+    return index, low / (low - high)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the highest frequency where |T| falls through 1."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise over at least three points")
+    index, share = _upper_crossing(frequency, gain)
     phase = np.unwrap(np.angle(gain))
     crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
     margin = 180.0 + np.degrees(crossing_phase)
@@ -46,12 +51,6 @@ def phase_margin(frequency, gain):
 def crossing_frequency(frequency, gain):
     """Frequency of the highest falling unity crossing."""
     frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(gain, dtype=complex))
-    falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if falling.size == 0:
-        raise MeasureError("the loop gain never falls through unity")
-    index = falling[-1]
-    low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
-    share = low / (low - high)
+    index, share = _upper_crossing(frequency, gain)
     logf = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
     return float(10 ** logf)

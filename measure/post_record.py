@@ -14,7 +14,7 @@ FRAME = 50e-6
 SLOT = FRAME / 65
 GAP, EDGE = 20e-9, 5e-9
 WINDOW_END = SLOT - EDGE
-FIRST, COUNT = 20, 80
+FIRST, COUNT = 20, 40
 TONE = 1000.0
 
 
@@ -23,7 +23,7 @@ def main(folder):
     time = column(table, "time")
     instants, samples = window_samples(time, column(table, "v(out)"),
                                        WINDOW_END + FIRST * FRAME, FRAME, COUNT)
-    source = amplitude(time, column(table, "src"), TONE, instants[0], instants[0] + 4e-3)
+    source = amplitude(time, column(table, "src"), TONE, instants[0], instants[0] + 2e-3)
     if source <= 0:
         raise MeasureError("no source tone")
     gain = sampled_amplitude(instants, samples, TONE) / source
