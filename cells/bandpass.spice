@@ -97,8 +97,22 @@ XRL17  rl16   vgl    x      vin sg13_hv_pmos w=0.35u l=10u ng=1
 XMY    nd     y      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
 XMX    out    x      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
 
-XML    nd     nd     vdd    vdd sg13_hv_pmos w=8u l=0.8u  ng=2  $ load diode, L=0.8u sets Kvd near 300
-XMO    out    nd     vdd    vdd sg13_hv_pmos w=8u l=0.8u  ng=2  $ load output, matches diode
+* The load is long and wide, so its offset stays small against the pair's.
+* RK from the output to the diode node carries no current when balanced and
+* sets Kvd near 180, which holds the output within about 0.2 V of vin under
+* mismatch.
+XML1   nd     nd     nl1    vdd sg13_hv_pmos w=90u l=10u ng=9  $ load diode, three in series, 2700 um2
+XML2   nl1    nd     nl2    vdd sg13_hv_pmos w=90u l=10u ng=9
+XML3   nl2    nd     vdd    vdd sg13_hv_pmos w=90u l=10u ng=9
+XMO1   out    nd     no1    vdd sg13_hv_pmos w=90u l=10u ng=9  $ load output, matches the diode
+XMO2   no1    nd     no2    vdd sg13_hv_pmos w=90u l=10u ng=9
+XMO3   no2    nd     vdd    vdd sg13_hv_pmos w=90u l=10u ng=9
+XRK1   out    rk1    vss    rhigh w=0.5u l=980u b=0                $ RK 16 Mohm in six, Kvd near 180
+XRK2   rk1    rk2    vss    rhigh w=0.5u l=980u b=0
+XRK3   rk2    rk3    vss    rhigh w=0.5u l=980u b=0
+XRK4   rk3    rk4    vss    rhigh w=0.5u l=980u b=0
+XRK5   rk4    rk5    vss    rhigh w=0.5u l=980u b=0
+XRK6   rk5    nd     vss    rhigh w=0.5u l=980u b=0
 
 *==============================================================================
 * Filter capacitors

@@ -73,6 +73,22 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     Kvd was 650 to 1200 with a 20 um long load, so the load is now 0.8 um long. The Miller
     pair sat at its saturation edge at ff_hot until it was lengthened to 90/10 um.
 
+1.11 Inputs started at the wrong level in the start-up bench (bench, tt)
+    A nodeset of the electrode inputs at the bath potential, added so that the operating point
+    finds the PA at ff_cold, was taken by ngspice as the inputs' initial state under uic. The
+    double-layer capacitors then started charged and lifted both inputs to 2.6 V, which cut the
+    PA pair off for the whole record. The nodeset moved to ``benches/opstart.spice``, which only
+    the benches that start from an operating point include.
+
+1.12 Operating point of the transient at ff_cold (channel)
+    At ff_cold the DC operating point converges by source stepping, but the operating point that
+    a transient computes for itself does not, and ngspice falls back to a transient op that
+    leaves the coupling nodes unsettled. In trials on a copy of the gain deck, starting guesses
+    typed in from the DC solution, or on the inputs alone, let the transient converge; on the
+    thd and record decks the input guesses did not, and guesses passed through parameters after
+    a first operating point did not reach the transient at all. The corner stays open in
+    ``signoff/pending``.
+
 2 Simulation checks
 -------------------
 

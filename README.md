@@ -26,6 +26,10 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 
 ## 2 Results
 
+The table below gives each row of the specification as the whole sign-off run printed it,
+on the schematic (no block is drawn yet), with the worst corner named. Rows that are not met
+are listed with their reasons in `signoff/pending`, which CI prints.
+
 RESULTS_TABLE
 
 ## 3 Use
