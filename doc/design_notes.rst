@@ -89,6 +89,20 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     a first operating point did not reach the transient at all. The corner stays open in
     ``signoff/pending``.
 
+1.13 Miller amplifier offset under mismatch (channel, 30 seeds at tt)
+    The first whole sign-off run gave a gain spread of 11.3% against 2%. The Miller
+    amplifier's load was two 8/0.8 um devices, whose offset of a few millivolts Kvd of about
+    450 turned into hundreds of millivolts at the output. Over twelve seeds of the stage alone
+    the output sat from 0.49 V below to 0.65 V above vin, some seeds saturated it, and the
+    lower cut-off of those channels rose to 70 to 80 Hz. The load is now three 90/10 um devices
+    in series on each side, in moderate inversion, and a 16 Mohm rhigh from the output to the
+    diode node sets Kvd near 180. The output now stays within 0.11 V of vin over eight seeds,
+    and a 30-seed channel run at tt gives 0.58% gain spread and 1.2% lower cut-off spread. The
+    channel's lower edge moved from about 5 Hz to 12.6 Hz, and 30 Hz is 0.58 dB down at tt. A
+    tail of 8 uA with half the resistor was tried first and lost its swing at the Miller
+    output (4.1% THD at 1 Vpp), and doubling Rlf instead left two of thirty seeds without an
+    operating point.
+
 2 Simulation checks
 -------------------
 

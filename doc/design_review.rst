@@ -31,7 +31,8 @@ five corners of the specification unless the row says otherwise.
        about 1000 to 2000, which no stage can give; the stated channel edges were also wrong.
      - blocker
      - fH near 6 kHz a stage and fL = fH (1 - G)/(1 + Kvd), near 4 Hz; channel edges near
-       6 Hz and 3.9 kHz.
+       6 Hz and 3.9 kHz. With Kvd now near 180 for offset (DR11) fL is about 8 Hz and the
+       channel's lower edge 12.6 Hz at tt.
      - gain bench (flat_30hz_db, flat_2khz_db); mismatch bench (f_low_hz)
    * - DR2
      - Pseudo-resistors in weak inversion conduct exponentially in VDS; 22 mV across Rhf gives
@@ -95,7 +96,9 @@ five corners of the specification unless the row says otherwise.
    * - DR11
      - The mismatch allocation was looser than the kit's matching data allow.
      - minor
-     - rhigh of a gain ratio at least 600 um^2; Miller input devices at least 900 um^2.
+     - rhigh of a gain ratio at least 600 um^2; Miller input devices at least 900 um^2; Miller
+       load of 2700 um^2 a side with a resistor that sets Kvd near 180 (design notes,
+       section 1.13).
      - mismatch bench, 30 fixed seeds at tt
    * - DR12
      - ngspice's default gmin exceeds the conductance of the pseudo-resistors and could set

@@ -6,13 +6,14 @@ import sys
 from pathlib import Path
 
 from .sine import amplitude, harmonic_distortion
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 TONE = 1000.0
 WINDOW = (0.002, 0.012)
 
 
 def main(folder):
+    require_operating_point(folder)
     table = read_table(Path(folder) / "bpswing.dat")
     time, output = column(table, "time"), column(table, "v(out)")
     emit("out_peak_v", amplitude(time, output, TONE, *WINDOW))

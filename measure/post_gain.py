@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .sine import fit_tones
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 TONES = [500.0, 30.0, 2000.0]
 WINDOW = (0.3, 0.4)
@@ -22,6 +22,7 @@ def tones_of(table, name):
 
 
 def main(folder):
+    require_operating_point(folder)
     table = read_table(Path(folder) / "gain.dat")
     source = tones_of(table, "src")
     output = tones_of(table, "v(out)")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .sine import amplitude
-from .waves import MeasureError, column, complex_column, emit, read_table
+from .waves import MeasureError, column, complex_column, emit, read_table, require_operating_point
 
 TONE = 500.0
 WINDOW = (0.01, 0.02)
@@ -32,6 +32,7 @@ def lower_cutoff(frequency, response, reference=TONE):
 
 
 def main(folder):
+    require_operating_point(folder)
     folder = Path(folder)
     table = read_table(folder / "mismatch_tran.dat")
     time = column(table, "time")

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from .waves import MeasureError, emit
+from .waves import MeasureError, emit, require_operating_point
 from .worst import largest
 
 BLOCKS = {"pa": "xch.xpa.", "sfcs": "xch.xsf.", "bp1": "xch.xbp1.", "bp2": "xch.xbp2.",
@@ -51,6 +51,7 @@ def device_totals(parts):
 
 
 def main(folder):
+    require_operating_point(folder)
     parts = read_parts(Path(folder) / "noise_parts.txt")
     devices = device_totals(parts)
     for block, prefix in BLOCKS.items():

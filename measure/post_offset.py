@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .sine import amplitude
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 TONE = 500.0
 WINDOW = (0.01, 0.02)
@@ -22,6 +22,7 @@ def gain(path):
 
 
 def main(folder):
+    require_operating_point(folder)
     folder = Path(folder)
     with_offset = gain(folder / "offset_on.dat")
     without = gain(folder / "offset_off.dat")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .record import sampled_amplitude, window_samples
 from .sine import amplitude
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 FRAME = 50e-6
 SLOT = FRAME / 65
@@ -19,6 +19,7 @@ TONE = 1000.0
 
 
 def main(folder):
+    require_operating_point(folder)
     table = read_table(Path(folder) / "record.dat")
     time = column(table, "time")
     instants, samples = window_samples(time, column(table, "v(out)"),

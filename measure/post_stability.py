@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .loop import crossing_frequency, loop_gain, phase_margin
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 from .worst import least
 
 COMMON_MODE = ["pa", "oa"]
@@ -29,6 +29,7 @@ def margin(folder, name):
 
 
 def main(folder):
+    require_operating_point(folder)
     folder = Path(folder)
     margins = {}
     for name in COMMON_MODE + MILLER:

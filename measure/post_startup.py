@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .settle import settle_time
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 RAMP_END = 10e-6
 TOLERANCE = 0.05
@@ -36,6 +36,7 @@ def settle_times(table):
 
 
 def main(folder):
+    require_operating_point(folder)
     table = read_table(Path(folder) / "startup.dat")
     times = settle_times(table)
     for name, (seconds, settled) in sorted(times.items()):

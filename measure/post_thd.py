@@ -6,10 +6,11 @@ import sys
 from pathlib import Path
 
 from .sine import harmonic_distortion
-from .waves import MeasureError, column, emit, read_table
+from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 
 def main(folder):
+    require_operating_point(folder)
     table = read_table(Path(folder) / "thd.dat")
     emit("thd_pct", harmonic_distortion(column(table, "time"), column(table, "v(out)"),
                                         1000.0, 0.01, 0.02))

@@ -41,6 +41,21 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def require_operating_point(folder):
+    """Refuse a run whose operating point came from ngspice's transient fallback.
+
+    ngspice goes on with a transient 'operating point' when Newton, gmin and source stepping
+    all fail, and that state can leave slow nodes anywhere. The run's log is run.log.
+    """
+    try:
+        with open(f"{folder}/run.log") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's log: {error}") from error
+    if "Transient op started" in log:
+        raise MeasureError("the operating point fell back to a transient op")
+
+
 def column(table, name):
     """One column, by its exact or its case-folded name."""
     if name in table:

@@ -248,3 +248,19 @@ def test_startup_without_reference_fails():
     del table["pa_cm_ref"]
     with pytest.raises(MeasureError):
         post_startup.settle_times(table)
+
+
+def test_operating_point_fallback_is_refused(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(MeasureError):
+        waves.require_operating_point(tmp_path)
+
+
+def test_operating_point_found_by_stepping_passes(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    waves.require_operating_point(tmp_path)
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waves.require_operating_point(tmp_path)
