@@ -26,11 +26,35 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 
 ## 2 Results
 
-The table below gives each row of the specification as the whole sign-off run printed it,
-on the schematic (no block is drawn yet), with the worst corner named. Rows that are not met
-are listed with their reasons in `signoff/pending`, which CI prints.
+The table below gives each row of the specification, and the project's own rows for the
+band-pass stage, from one run of `.ci/run` on a clean clone of commit 3ba4748 (2026-12-23).
+Every figure comes from the schematic at the five corners of the specification, since no
+block is drawn yet. At ff_cold the operating point of most transients falls back to ngspice's
+transient op, which the measurements refuse, so ff_cold gives no value for those rows. Rows
+that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| row | limit | result | status |
+|---|---|---|---|
+| gain_500hz | 58 to 62 dB | 59.30 (ff_hot) to 60.66 dB (ss_cold); 60.19 dB at tt | open (ff_cold) |
+| gain_30hz | within 3 dB | -1.61 dB (ff_hot) to -0.28 dB | open (ff_cold) |
+| gain_2khz | within 3 dB | -1.00 dB (ss_hot) to -0.65 dB | open (ff_cold) |
+| noise | at most 5 uV | 2.42 to 2.78 uV (ss_hot); 2.56 uV at tt | met |
+| noise_3uv (stretch) | at most 3 uV | 2.78 uV (ss_hot) | met |
+| electrode_noise (stretch) | printed | 0.86 to 0.96 uV | printed |
+| offset_drop | at most 5% | 0.60 to 1.09% (ff_hot) | open (ff_cold) |
+| gain_spread | at most 2% | 0.58%, 30 seeds at tt | met on the schematic, band-pass stage not yet extracted |
+| f_low_spread (stretch) | at most 5% | 1.19%, 30 seeds at tt | met |
+| thd | at most 1% | 0.59 to 0.75% (ss_cold) | open (ff_cold) |
+| power | at most 1.0 mW | 0.507 mW at tt | met |
+| record_tt | 58 to 62 dB | 59.97 dB | met |
+| record | 58 to 62 dB | 59.15 (ff_hot) to 60.43 dB | open (ff_cold) |
+| stability_bp | at least 45 deg | 83.0 (ss_cold) to 86.0 deg | met |
+| stability_cm | at least 45 deg | 53.0 (ff_hot) to 57.6 deg | met |
+| startup | at most 100 us | 767 to 990 us; ss_cold stops in the ramp | open |
+| bp_swing_thd (project row) | at most 1% | 0.85 to 1.31% (ss_hot) | open |
+| bp_tuning_low (project row) | at most 5 Mohm | 2.68 to 3.19 Mohm | met |
+| bp_tuning_high (project row) | at least 20 Mohm | 39.0 to 47.3 Mohm | met |
+| model_gain, logic and flow rows | | not built | open |
 
 ## 3 Use
 
@@ -52,12 +76,18 @@ Run the tests and the whole sign-off (this is the command that CI runs):
 
     make test
 
+The power-up bench has no row and is not run by the sign-off. It prints the error of each
+coupling node 20 ms after a cold start with an electrode offset of +10 and -10 mV:
+
+    make bench BENCH=powerup CORNER=tt
+
 ## 4 Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, and `channel.spice` |
 | `benches/` | ngspice decks, the electrode model, the bias references and the shared fixture |
-| `measure/` | measurements called by the benches, with tests in `tests/` |
+| `measure/` | measurements called by the benches |
+| `tests/` | tests of the measurements (`cases/`) and the planted faults (`faults/`) |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes (design failures, the gmin check) |
