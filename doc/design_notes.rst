@@ -107,7 +107,11 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
 -------------------
 
 2.1 gmin and the coupling pole
-    The gain and power-up benches were run once at tt with ``.options gmin=1e-15`` added. The
-    gain bench gave 60.2674 dB with flat_30hz_db of -0.0467 dB against 60.2676 dB and
-    -0.0467 dB at the default gmin, and the power-up coupling-node errors at 20 ms agreed to
-    the printed digits. The coupling pole is therefore not set by gmin.
+    The gain and power-up benches were run once at tt with ``.options gmin=1e-15`` added, on
+    the circuit of commit 070a449, through ``signoff sim``. The gain bench gave 60.187 dB and
+    flat_30hz_db of -0.5810 dB, against 60.1867 dB and -0.5809 dB at the default gmin in the
+    clean-clone CI run of the same circuit. The power-up coupling-node errors at 20 ms were
+    equal to the printed digits in both runs (SFCS -960 and -392 mV, BP1 337 mV, BP2 329 mV,
+    OA 260 mV, for +10 and -10 mV of electrode offset). The coupling pole is therefore not
+    set by gmin. The same check on the circuit of commit 82c1dcd, before the Miller load
+    change, agreed in the same way.
