@@ -111,7 +111,7 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     the circuit of commit 070a449, through ``signoff sim``. The gain bench gave 60.187 dB and
     flat_30hz_db of -0.5810 dB, against 60.1867 dB and -0.5809 dB at the default gmin in the
     clean-clone CI run of the same circuit. The power-up coupling-node errors at 20 ms were
-    equal to the printed digits in both runs (SFCS -960 and -392 mV, BP1 337 mV, BP2 329 mV,
+    equal to the printed digits in the gmin run and in a run at the default gmin (SFCS -960 and -392 mV, BP1 337 mV, BP2 329 mV,
     OA 260 mV, for +10 and -10 mV of electrode offset). The coupling pole is therefore not
     set by gmin. The same check on the circuit of commit 82c1dcd, before the Miller load
     change, agreed in the same way.
