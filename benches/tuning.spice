@@ -8,78 +8,28 @@
 
 .control
 set num_threads=1
+set currents = ( 0.25u 0.5u 1u 2u 4u )
 let rmin = 1e30
 let rmax = 0
+let step = 0
 
-alterparam iband = 0.25u
-reset
-op
-let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-let rhf_m = rhf/1e6
-let rlf_m = rlf/1e6
-echo "rhf_quarter_mohm = $&rhf_m"
-echo "rlf_quarter_mohm = $&rlf_m"
-echo "vov_quarter_v = $&vov"
-let rmin = min(rmin, rhf)
-let rmax = max(rmax, rlf)
-
-alterparam iband = 0.5u
-reset
-op
-let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-let rhf_m = rhf/1e6
-let rlf_m = rlf/1e6
-echo "rhf_half_mohm = $&rhf_m"
-echo "rlf_half_mohm = $&rlf_m"
-echo "vov_half_v = $&vov"
-let rmin = min(rmin, rhf)
-let rmax = max(rmax, rlf)
-
-alterparam iband = 1u
-reset
-op
-let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-let rhf_m = rhf/1e6
-let rlf_m = rlf/1e6
-echo "rhf_one_mohm = $&rhf_m"
-echo "rlf_one_mohm = $&rlf_m"
-echo "vov_one_v = $&vov"
-let rmin = min(rmin, rhf)
-let rmax = max(rmax, rlf)
-
-alterparam iband = 2u
-reset
-op
-let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-let rhf_m = rhf/1e6
-let rlf_m = rlf/1e6
-echo "rhf_two_mohm = $&rhf_m"
-echo "rlf_two_mohm = $&rlf_m"
-echo "vov_two_v = $&vov"
-let rmin = min(rmin, rhf)
-let rmax = max(rmax, rlf)
-
-alterparam iband = 4u
-reset
-op
-let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-let rhf_m = rhf/1e6
-let rlf_m = rlf/1e6
-echo "rhf_four_mohm = $&rhf_m"
-echo "rlf_four_mohm = $&rlf_m"
-echo "vov_four_v = $&vov"
-let rmin = min(rmin, rhf)
-let rmax = max(rmax, rlf)
+foreach name quarter half one two four
+  let step = step + 1
+  set current = $currents[$&step]
+  alterparam iband = $current
+  reset
+  op
+  let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
+  let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
+  let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
+  let rhf_m = rhf/1e6
+  let rlf_m = rlf/1e6
+  echo "rhf_mohm_$name = $&rhf_m"
+  echo "rlf_mohm_$name = $&rlf_m"
+  echo "vov_v_$name = $&vov"
+  let rmin = min(rmin, rhf)
+  let rmax = max(rmax, rlf)
+end
 
 * Rhf is the shorter stack and Rlf the longer, so they bound the range
 let rmin_m = rmin/1e6

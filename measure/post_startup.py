@@ -10,10 +10,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .settle import settle_time
 from .waves import MeasureError, column, emit, read_table, require_operating_point
+from .worst import largest
 
 RAMP_END = 10e-6
 TOLERANCE = 0.05
@@ -35,6 +34,11 @@ def settle_times(table):
     return times
 
 
+def slowest(times):
+    """(name, seconds) of the signal that settles last."""
+    return largest({name: seconds for name, (seconds, _) in times.items()}, 1)[0]
+
+
 def main(folder):
     require_operating_point(folder)
     table = read_table(Path(folder) / "startup.dat")
@@ -43,7 +47,7 @@ def main(folder):
         emit(f"{name}_us", seconds * 1e6)
         emit(f"{name}_started", 1.0 if settled else 0.0)
     emit("unstarted", float(sum(not settled for _, settled in times.values())))
-    emit("settle_us", max(seconds for seconds, _ in times.values()) * 1e6)
+    emit("settle_us", slowest(times)[1] * 1e6)
 
 
 if __name__ == "__main__":

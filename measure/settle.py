@@ -27,12 +27,3 @@ def settle_time(time, signal, target, tolerance, start):
     last = late[-1]
     return float(time[last + 1] - start)
 
-
-def worst_settle(time, signals, targets, tolerance, start):
-    """Largest settling time over named signals; returns (name, time)."""
-    if not signals:
-        raise MeasureError("no signals to settle")
-    results = {name: settle_time(time, signals[name], targets[name], tolerance, start)
-               for name in signals}
-    name = max(results, key=lambda key: (results[key], key))
-    return name, results[name]

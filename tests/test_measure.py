@@ -104,16 +104,10 @@ def test_settle_refuses_a_record_that_ends_outside():
         settle.settle_time(time, np.full_like(time, 3.0), 1.15, 0.05, 0)
 
 
-@pytest.mark.parametrize("order", [("pa", "oa"), ("oa", "pa")])
-def test_worst_settle_in_both_orders(order):
-    time = np.linspace(0, 100e-6, 10001)
-    slow = 1 - np.exp(-time / 10e-6)
-    fast = 1 - np.exp(-time / 1e-6)
-    curves = {"pa": slow, "oa": fast}
-    signals = {name: curves[name] for name in order}
-    name, value = settle.worst_settle(time, signals, {"pa": 1.0, "oa": 1.0}, 0.05, 0)
-    assert name == "pa"
-    assert value == pytest.approx(10e-6 * np.log(20), rel=2e-3)
+@pytest.mark.parametrize("order", [("pa_cm", "idd"), ("idd", "pa_cm")])
+def test_startup_slowest_in_both_orders(order):
+    times = {"pa_cm": (190e-6, True), "idd": (50e-6, True)}
+    assert post_startup.slowest({name: times[name] for name in order}) == ("pa_cm", 190e-6)
 
 
 # ---- loop gain -----------------------------------------------------------------
