@@ -27,7 +27,7 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 ## 2 Results
 
 The table below gives each row of the specification, and the project's own rows for the
-band-pass stage, from one run of `.ci/run` on a clean clone of commit 3ba4748 (2026-12-23).
+band-pass stage, from one run of `.ci/run` on a clean clone of commit 85779b9 (2026-12-23).
 Every figure comes from the schematic at the five corners of the specification, since no
 block is drawn yet. At ff_cold the operating point of most transients falls back to ngspice's
 transient op, which the measurements refuse, so ff_cold gives no value for those rows. Rows
