@@ -11,6 +11,17 @@ Vsig   bath_rec vcm 0
 Vsel   sel_s   0 {vddl}
 Rsel   sel_s   sel 1k
 
+* Common-mode loop breaks: the sinks that each loop steers are switched off below
+* and these copies, driven through a zero-valued probe, carry their current
+Vpa    xch.xpa.cmdrive  pa_probe  0
+Ipa    0     pa_probe  0
+XPAtp  xch.xpa.dp   pa_probe  xch.xpa.stp  0  sg13_hv_nmos w=20u l=10u ng=2
+XPAtn  xch.pa_out   pa_probe  xch.xpa.stn  0  sg13_hv_nmos w=20u l=10u ng=2
+Voa    xch.xoa.ediode   oa_probe  0
+Ioa    0     oa_probe  0
+XOAsa  xch.xoa.draina   oa_probe  xch.xoa.rna  0  sg13_hv_nmos w=48u l=4u ng=6
+XOAsb  xch.xoa.drainb   oa_probe  xch.xoa.rnb  0  sg13_hv_nmos w=48u l=4u ng=6
+
 * Miller loop break: the stage's own Clf is switched off below and this copy,
 * in the same orientation, closes the loop through a zero-valued probe
 Vmil1  xch.bp1_out  mil1  0
@@ -28,29 +39,33 @@ XClf2c mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alter @n.xch.xpa.xmtrimp.nsg13_hv_nmos[mult] = 1e-9
+alter @n.xch.xpa.xmtrimn.nsg13_hv_nmos[mult] = 1e-9
+alter @n.xch.xoa.xmnsa.nsg13_hv_nmos[mult] = 1e-9
+alter @n.xch.xoa.xmnsb.nsg13_hv_nmos[mult] = 1e-9
 op
 
 * preamplifier common-mode loop
-alter @v.xch.xpa.vcmloop[acmag] = 1
+alter @vpa[acmag] = 1
 ac dec 40 10 1G
-wrdata loop_pa_v.dat v(xch.xpa.cmdrive) v(xch.xpa.cmsink)
-alter @v.xch.xpa.vcmloop[acmag] = 0
-alter @i.xch.xpa.icmloop[acmag] = 1
+wrdata loop_pa_v.dat v(xch.xpa.cmdrive) v(pa_probe)
+alter @vpa[acmag] = 0
+alter @ipa[acmag] = 1
 ac dec 40 10 1G
-let iprobe = -v.xch.xpa.vcmloop#branch
+let iprobe = -vpa#branch
 wrdata loop_pa_i.dat iprobe
-alter @i.xch.xpa.icmloop[acmag] = 0
+alter @ipa[acmag] = 0
 
 * output amplifier common-mode loop
-alter @v.xch.xoa.vcmloop[acmag] = 1
+alter @voa[acmag] = 1
 ac dec 40 10 1G
-wrdata loop_oa_v.dat v(xch.xoa.ediode) v(xch.xoa.sinkg)
-alter @v.xch.xoa.vcmloop[acmag] = 0
-alter @i.xch.xoa.icmloop[acmag] = 1
+wrdata loop_oa_v.dat v(xch.xoa.ediode) v(oa_probe)
+alter @voa[acmag] = 0
+alter @ioa[acmag] = 1
 ac dec 40 10 1G
-let iprobe = -v.xch.xoa.vcmloop#branch
+let iprobe = -voa#branch
 wrdata loop_oa_i.dat iprobe
-alter @i.xch.xoa.icmloop[acmag] = 0
+alter @ioa[acmag] = 0
 
 * Miller loops of both band-pass stages, each with its real load
 alter @c.xch.xbp1.xcl1.c1[w] = 1e-9

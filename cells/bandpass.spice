@@ -71,7 +71,7 @@ XRH5   rh4    vgh    y      vin sg13_hv_pmos w=0.35u l=10u ng=1
 *==============================================================================
 * Rlf, 17 segments
 *==============================================================================
-XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 17/5 of Rhf for G 0.8
+XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 17/5 of Rhf, G near 0.95 with one Chf unit
 XRL2   rl1    vgl    rl2    vin sg13_hv_pmos w=0.35u l=10u ng=1
 XRL3   rl2    vgl    rl3    vin sg13_hv_pmos w=0.35u l=10u ng=1
 XRL4   rl3    vgl    rl4    vin sg13_hv_pmos w=0.35u l=10u ng=1
@@ -93,9 +93,10 @@ XRL17  rl16   vgl    x      vin sg13_hv_pmos w=0.35u l=10u ng=1
 * Miller amplifier
 *==============================================================================
 * NMOS pair, because a PMOS pair has no headroom above a 2 V input at 3.0 V.
-* Its isolated p-well is tied to the tail to keep Cx and Cy small.
-XMY    nd     y      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
-XMX    out    x      tail   tail sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
+* The bodies sit on vss. Body effect lifts Vgs near 0.9 V, so the tail stays
+* low and the y side keeps its drain (nd) clear of triode at the vin peak.
+XMY    nd     y      tail   vss sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
+XMX    out    x      tail   vss sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
 
 * The load is long and wide, so its offset stays small against the pair's.
 * RK from the output to the diode node carries no current when balanced and
@@ -123,7 +124,6 @@ XRK6   rk5    nd     vss    rhigh w=0.5u l=980u b=0
 XCL1   out    x      cap_cmim w=36.51u l=36.51u                  $ Clf, 2 pF unit
 XCL2   out    x      cap_cmim w=36.51u l=36.51u
 XCL3   out    x      cap_cmim w=36.51u l=36.51u
-XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf, 2 pF unit
-XCH2   vss    y      cap_cmim w=36.51u l=36.51u
+XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf 2 pF, fH near 12 kHz
 
 .ends bandpass

@@ -46,8 +46,8 @@ XRSb    tail   srcb   vss           rhigh w=4u   l=211.5u b=0        $ RS 73k, 0
 XMPa    draina sfin   srca   srca   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
 XMPb    drainb sfref  srcb   srcb   sg13_hv_pmos w=160u l=1u   ng=16 $ weak inversion, gm/Id about 20
 
-XRLa    draina mid    vss           rhigh w=1u   l=697u b=0           $ RL/2, OA gain 5.85 for 60.2 dB
-XRLb    drainb mid    vss           rhigh w=1u   l=697u b=0           $ RL/2, OA gain 5.85 for 60.2 dB
+XRLa    draina mid    vss           rhigh w=1u   l=471u b=0           $ RL/2, OA gain 3.95 for 60.2 dB
+XRLb    drainb mid    vss           rhigh w=1u   l=471u b=0           $ RL/2, OA gain 3.95 for 60.2 dB
 XCLa    draina mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
 XCLb    drainb mid                  cap_cmim w=18.3u l=18.3u         $ 0.5 pF, OA -3 dB at 220 kHz
 XCmid   mid    vss                  cap_cmim w=36.5u l=36.5u         $ 2 pF, common mode only, 65 deg
@@ -65,13 +65,9 @@ XMPeb   vss    mid    esrcb  esrcb  sg13_hv_pmos w=20u  l=2u   ng=2  $ sense sid
 XMNed   ediode ediode rned   vss    sg13_hv_nmos w=16u  l=4u   ng=2  $ sink unit, 2 uA
 XRned   rned   vss    vss           rhigh w=1u   l=68.5u b=0         $ 97k, 0.2 V
 
-* loop-break probe for the stability bench, zero in normal use
-Vcmloop ediode sinkg  0
-Icmloop vss    sinkg  0
-
-XMNsa   draina sinkg  rna    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
+XMNsa   draina ediode rna    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
 XRna    rna    vss    vss           rhigh w=2.92u l=68.5u b=0        $ 97k / 3, 0.2 V lifts sink ro
-XMNsb   drainb sinkg  rnb    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
+XMNsb   drainb ediode rnb    vss    sg13_hv_nmos w=48u  l=4u   ng=6  $ three units, 6 uA
 XRnb    rnb    vss    vss           rhigh w=2.92u l=68.5u b=0        $ 97k / 3, 0.2 V lifts sink ro
 
 *------------------------------------------------------------------------------

@@ -41,9 +41,9 @@ XRsinkp snp   vss   vss   rhigh w=18u l=183.4u b=0              $ 250k / 18
 XMsinkn out   ipre  snn   vss sg13_hv_nmos w=180u l=10u ng=18   $ 18 units, 18 uA
 XRsinkn snn   vss   vss   rhigh w=18u l=183.4u b=0              $ 250k / 18
 
-XMtrimp dp    cmsink stp  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
+XMtrimp dp    cmdrive stp  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
 XRtrimp stp   vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, halves the loop gm
-XMtrimn out   cmsink stn  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
+XMtrimn out   cmdrive stn  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 units, 2 uA
 XRtrimn stn   vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, halves the loop gm
 
 *------------------------------------------------------------------------------
@@ -70,9 +70,5 @@ XRcmo   scmo  vss   vss   rhigh w=1u  l=176.5u b=0              $ 250k
 * near its crossing.
 XRz     cmdrive cz  vss   rhigh w=1u  l=141.2u b=0              $ Rz 200k
 XCi     cz    vss   cap_cmim w=115.5u l=115.5u                    $ Ci 20 pF, zero near 40 kHz
-
-* zero-valued loop-break probe for the stability bench
-Vcmloop cmdrive cmsink 0
-Icmloop vss   cmsink 0
 
 .ends preamp
