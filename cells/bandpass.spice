@@ -49,12 +49,12 @@ XPS3   vss    g      vin    vin sg13_hv_pmos w=4u  l=2u  ng=1
 * Each gate sits one NMOS Vgs below vin. The followers sit in their own
 * isolated p-wells on their sources, so the gate tracks vin at unity gain and
 * Vsg of the stack is set by the tuning current alone.
-XNDL   ilf    ilf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ pin diode, unit
-XNSL   vgl    ilf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ Rlf gate sink
+XNDL   ilf    ilf    vss    vss sg13_hv_nmos w=20u l=5u  ng=2  $ pin diode, wide for a low Vdsat
+XNSL   vgl    ilf    vss    vss sg13_hv_nmos w=20u l=5u  ng=2  $ Rlf gate sink, 0.2 V above vss at the vin trough
 XNOL   vdd    vin    vgl    vgl sg13_hv_nmos w=0.7u l=10u ng=1 $ Vgs = Vtp + 0.5 at 1 uA
 
-XNDH   ihf    ihf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ pin diode, unit
-XNSH   vgh    ihf    vss    vss sg13_hv_nmos w=5u  l=10u ng=1  $ Rhf gate sink
+XNDH   ihf    ihf    vss    vss sg13_hv_nmos w=20u l=5u  ng=2  $ pin diode, wide for a low Vdsat
+XNSH   vgh    ihf    vss    vss sg13_hv_nmos w=20u l=5u  ng=2  $ Rhf gate sink, as XNSL
 XNOH   vdd    vin    vgh    vgh sg13_hv_nmos w=0.7u l=10u ng=1 $ Vgs = Vtp + 0.5 at 1 uA
 
 *==============================================================================
