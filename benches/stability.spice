@@ -22,13 +22,17 @@ Ioa    0     oa_probe  0
 XOAsa  xch.xoa.draina   oa_probe  xch.xoa.rna  0  sg13_hv_nmos w=48u l=4u ng=6
 XOAsb  xch.xoa.drainb   oa_probe  xch.xoa.rnb  0  sg13_hv_nmos w=48u l=4u ng=6
 
-* Miller loop break: the stage's own Clf is switched off below and this copy,
-* in the same orientation, closes the loop through a zero-valued probe
+* Miller loop break: a negative copy of each stage's Clf (same model, three
+* units) cancels it in AC, and a real copy in the same orientation closes the
+* loop through a zero-valued probe. Names of devices are not used, because the
+* extracted stage renumbers them.
+Cneg1  xch.bp1_out  xch.xbp1.x  cmim_core l=36.51 w=36.51 scale=-3
 Vmil1  xch.bp1_out  mil1  0
 Imil1  0     mil1   0
 XClf1a mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
 XClf1b mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
 XClf1c mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
+Cneg2  xch.bp2_out  xch.xbp2.x  cmim_core l=36.51 w=36.51 scale=-3
 Vmil2  xch.bp2_out  mil2  0
 Imil2  0     mil2   0
 XClf2a mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
@@ -68,13 +72,6 @@ wrdata loop_oa_i.dat iprobe
 alter @ioa[acmag] = 0
 
 * Miller loops of both band-pass stages, each with its real load
-alter @c.xch.xbp1.xcl1.c1[w] = 1e-9
-alter @c.xch.xbp1.xcl2.c1[w] = 1e-9
-alter @c.xch.xbp1.xcl3.c1[w] = 1e-9
-alter @c.xch.xbp2.xcl1.c1[w] = 1e-9
-alter @c.xch.xbp2.xcl2.c1[w] = 1e-9
-alter @c.xch.xbp2.xcl3.c1[w] = 1e-9
-op
 alter @vmil1[acmag] = 1
 ac dec 40 0.01 1G
 wrdata loop_bp1_v.dat v(xch.bp1_out) v(mil1)

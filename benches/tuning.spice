@@ -6,37 +6,49 @@
 .param iband=1u
 .include $ROOT/benches/bpstage.spice
 
+* test currents into the ends of the two stacks, AC only
+Itesty 0 xbp.y dc 0 ac 0
+Itestx 0 xbp.x dc 0 ac 0
+
+* Each stack's resistance is the real part of the impedance at its far end at
+* 1 mHz, where Chf and the Miller-multiplied Clf are open beside it.
 .control
 set num_threads=1
 set currents = ( 0.25u 0.5u 1u 2u 4u )
-let rmin = 1e30
-let rmax = 0
+set rmin = 1e30
+set rmax = 0
 let step = 0
 
 foreach name quarter half one two four
+  setplot const
   let step = step + 1
   set current = $currents[$&step]
   alterparam iband = $current
   reset
   op
-  let rhf = 5/@n.xbp.xrh3.nsg13_hv_pmos[gds]
-  let rlf = 17/@n.xbp.xrl9.nsg13_hv_pmos[gds]
-  let vov = v(xbp.vin) - v(xbp.vgl) - abs(@n.xbp.xrl9.nsg13_hv_pmos[vth])
-  let rhf_m = rhf/1e6
-  let rlf_m = rlf/1e6
-  echo "rhf_mohm_$name = $&rhf_m"
-  echo "rlf_mohm_$name = $&rlf_m"
-  echo "vov_v_$name = $&vov"
-  let rmin = min(rmin, rhf)
-  let rmax = max(rmax, rlf)
+  let vsg = v(xbp.vin) - v(xbp.vgl)
+  echo "vsg_v_$name = $&vsg"
+  alter @itesty[acmag] = 1
+  ac lin 1 1m 1m
+  let rhf = real(v(xbp.y) - v(xbp.vin))/1e6
+  echo "rhf_mohm_$name = $&rhf"
+  let least = min($rmin, rhf)
+  set rmin = "$&least"
+  alter @itesty[acmag] = 0
+  alter @itestx[acmag] = 1
+  ac lin 1 1m 1m
+  let rlf = real(v(xbp.x) - v(xbp.vin))/1e6
+  echo "rlf_mohm_$name = $&rlf"
+  let most = max($rmax, rlf)
+  set rmax = "$&most"
+  alter @itestx[acmag] = 0
 end
 
 * Rhf is the shorter stack and Rlf the longer, so they bound the range
-let rmin_m = rmin/1e6
-let rmax_m = rmax/1e6
-let span = rmax/rmin
-echo "r_least_mohm = $&rmin_m"
-echo "r_most_mohm = $&rmax_m"
+setplot const
+echo "r_least_mohm = $rmin"
+echo "r_most_mohm = $rmax"
+let span = $rmax/$rmin
 echo "r_span = $&span"
 .endc
 .end
