@@ -1,7 +1,7 @@
 * bandpass.spice - Miller band-pass filter stage
 *==============================================================================
 
-.subckt bandpass in out vdd vss ilf ihf ifiltr
+.subckt bandpass in out clampb vdd vss ilf ihf ifiltr
 
 *==============================================================================
 * Bias from ifiltr
@@ -125,5 +125,9 @@ XCL2   out    x      cap_cmim w=36.51u l=36.51u
 XCL3   out    x      cap_cmim w=36.51u l=36.51u
 XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf, 2 pF unit
 XCH2   vss    y      cap_cmim w=36.51u l=36.51u
+
+XSG g clampb vb vb sg13_hv_pmos w=0.5u l=0.5u ng=1
+XSX x clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
+XSY y clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 .ends bandpass
