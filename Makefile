@@ -4,8 +4,10 @@ VENV    := .venv
 CONFIG  := signoff/channel.toml
 BENCH   ?= record
 CORNER  ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv pytest signoff test bench lock clean
+.PHONY: all venv pytest signoff test bench lock clean layout plot
 
 all: test
 
@@ -19,6 +21,14 @@ venv: $(VENV)/bin/python
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# drawn band-pass stage, remade on every call so a patched script always counts
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/bandpass.py -rd output=build/gds/bandpass.gds
+
+plot: layout
+	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/bandpass.gds -rd output=doc/bandpass_layout.png
+
 # one bench at one corner while designing
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -27,9 +37,10 @@ signoff: venv
 	signoff run $(CONFIG)
 
 # the project's test command: measurements, then the whole sign-off
-test: pytest
+test: pytest layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	signoff run signoff/bandpass.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,427 @@
+# ==============================================================================
+# bandpass.py - band-pass stage drawn from the kit's PCells
+# ==============================================================================
+# Run in KLayout batch mode with the kit on KLAYOUT_PATH:
+#   klayout -zz -r layout/bandpass.py -rd output=build/gds/bandpass.gds
+import klayout.db as db
+
+# ==============================================================================
+# Devices, as cells/bandpass.spice has them
+# ==============================================================================
+# Sizes in um. A device is drawn as `units` equal PCells of w/units and
+# ng/units, which LVS merges back into one.
+#        name     pcell     d        g        s        b         w      l     ng  units
+MOS = [("XNF1",  "nmosHV", "ifiltr", "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNF2",  "nmosHV", "ifiltr", "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNT1",  "nmosHV", "tail",   "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNT2",  "nmosHV", "tail",   "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNP1",  "nmosHV", "pb",     "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNV1",  "nmosHV", "vb",     "ifiltr", "vss",  "vss",    5,     10,   1,  1),
+       ("XNDL",  "nmosHV", "ilf",    "ilf",    "vss",  "vss",    5,     10,   1,  1),
+       ("XNSL",  "nmosHV", "vgl",    "ilf",    "vss",  "vss",    5,     10,   1,  1),
+       ("XNDH",  "nmosHV", "ihf",    "ihf",    "vss",  "vss",    5,     10,   1,  1),
+       ("XNSH",  "nmosHV", "vgh",    "ihf",    "vss",  "vss",    5,     10,   1,  1),
+       ("XPB1",  "pmosHV", "pb",     "pb",     "vdd",  "vdd",    20,    5,    2,  1),
+       ("XPF1",  "pmosHV", "vin",    "pb",     "vdd",  "vdd",    20,    5,    2,  1),
+       ("XPF2",  "pmosHV", "vin",    "pb",     "vdd",  "vdd",    20,    5,    2,  1),
+       ("XPF3",  "pmosHV", "vin",    "pb",     "vdd",  "vdd",    20,    5,    2,  1),
+       ("XPV1",  "pmosHV", "vr",     "vr",     "vdd",  "vdd",    40,    10,   4,  1),
+       ("XPV2",  "pmosHV", "vb",     "vb",     "vr",   "vr",     4,     2,    1,  1),
+       ("XPRA",  "pmosHV", "vb",     "pm",     "pm",   "vb",     2,     0.5,  1,  1),
+       ("XPRB",  "pmosHV", "g",      "pm",     "pm",   "vb",     2,     0.5,  1,  1),
+       ("XSG",   "pmosHV", "g",      "clampb", "vb",   "vb",     0.5,   0.5,  1,  1),
+       ("XPS1",  "pmosHV", "vss",    "g",      "vin",  "vin",    4,     2,    1,  1),
+       ("XPS2",  "pmosHV", "vss",    "g",      "vin",  "vin",    4,     2,    1,  1),
+       ("XPS3",  "pmosHV", "vss",    "g",      "vin",  "vin",    4,     2,    1,  1),
+       ("XNOL",  "nmosHV", "vdd",    "vin",    "vgl",  "vgl",    0.7,   10,   1,  1),
+       ("XNOH",  "nmosHV", "vdd",    "vin",    "vgh",  "vgh",    0.7,   10,   1,  1),
+       ("XRH1",  "pmosHV", "vin",    "vgh",    "rh1",  "vin",    0.35,  10,   1,  1),
+       ("XRH2",  "pmosHV", "rh1",    "vgh",    "rh2",  "vin",    0.35,  10,   1,  1),
+       ("XRH3",  "pmosHV", "rh2",    "vgh",    "rh3",  "vin",    0.35,  10,   1,  1),
+       ("XRH4",  "pmosHV", "rh3",    "vgh",    "rh4",  "vin",    0.35,  10,   1,  1),
+       ("XRH5",  "pmosHV", "rh4",    "vgh",    "y",    "vin",    0.35,  10,   1,  1),
+       ("XSX",   "pmosHV", "x",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
+       ("XSY",   "pmosHV", "y",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
+       ("XMY",   "nmosHV", "nd",     "y",      "tail", "tail",   90,    10,   9,  9),
+       ("XMX",   "nmosHV", "out",    "x",      "tail", "tail",   90,    10,   9,  9),
+       ("XML1",  "pmosHV", "nd",     "nd",     "nl1",  "vdd",    90,    10,   9,  3),
+       ("XML2",  "pmosHV", "nl1",    "nd",     "nl2",  "vdd",    90,    10,   9,  3),
+       ("XML3",  "pmosHV", "nl2",    "nd",     "vdd",  "vdd",    90,    10,   9,  3),
+       ("XMO1",  "pmosHV", "out",    "nd",     "no1",  "vdd",    90,    10,   9,  3),
+       ("XMO2",  "pmosHV", "no1",    "nd",     "no2",  "vdd",    90,    10,   9,  3),
+       ("XMO3",  "pmosHV", "no2",    "nd",     "vdd",  "vdd",    90,    10,   9,  3)]
+# Rlf, 17 segments in series from vin to x
+RLF = 17
+MOS += [(f"XRL{n}", "pmosHV", "vin" if n == 1 else f"rl{n - 1}", "vgl", "x" if n == RLF else f"rl{n}", "vin",
+         0.35, 10, 1, 1) for n in range(1, RLF + 1)]
+
+# cap_cmim units, top plate first
+CAP_SIDE = 36.51
+CAPS = {"XCC1": ("in", "g"), "XCC2": ("in", "g"),
+        "XCL1": ("out", "x"), "XCL2": ("out", "x"), "XCL3": ("out", "x"),
+        "XCH1": ("vss", "y"), "XCH2": ("vss", "y")}
+
+# RK: straight rhigh segments from out to nd, joined by metal
+RK_NODES = ["out", "rk1", "rk2", "rk3", "rk4", "rk5", "nd"]
+RK_W, RK_L = 0.5, 980
+
+PORTS = ["in", "out", "clampb", "vdd", "vss", "ilf", "ihf", "ifiltr"]
+
+# ==============================================================================
+# Floor plan
+# ==============================================================================
+def spread(many, few):
+    """The few spread evenly among the many, for segments whose count ratio sets a gain."""
+    order, slots = list(many), len(many) + len(few)
+    for n, name in enumerate(few):
+        order.insert(int((n + 0.5) * slots / len(few)), name)
+    return order
+
+
+# Blocks from the bottom up: (name, well, body, device order). A pair of names
+# interleaves their units; "pair" rows come from the common-centroid pattern.
+BLOCKS = [("bias",      "substrate", "vss",  ["XNF1", "XNF2", "XNT1", "XNT2", "XNP1", "XNV1",
+                                               "XNDL", "XNSL", "XNDH", "XNSH"]),
+          ("vdd",       "nwell",     "vdd",  ["XPV1", "XPB1", "XPF1", "XPF2", "XPF3",
+                                               ("XML1", "XMO1"), ("XML2", "XMO2"), ("XML3", "XMO3")]),
+          ("pair",      "isolated",  "tail", "pair"),
+          ("stacks",    "nwell",     "vin",  spread([f"XRL{n}" for n in range(1, RLF + 1)],
+                                                    ["XRH1", "XRH2", "XRH3", "XRH4", "XRH5"])
+                                             + ["XPS1", "XPS2", "XPS3", "XSX", "XSY"]),
+          ("rlf_gate",  "isolated",  "vgl",  ["XNOL"]),
+          ("rhf_gate",  "isolated",  "vgh",  ["XNOH"]),
+          ("caps",      None,        None,   ["XCC1", "XCL1", "XCH1", "XCL2", "XCH2", "XCL3", "XCC2"]),
+          ("coupling",  "nwell",     "vb",   ["XPRA", "XPRB", "XSG"]),
+          ("replica",   "nwell",     "vr",   ["XPV2"])]
+PAIR = ("XMY", "XMX")
+PAIR_COLUMNS = 3
+ROW_WIDTH = 88.0            # device rows, right of the bus
+TAP_REACH = 18.0            # latch-up: every Activ within 20 um of a tap
+
+# ==============================================================================
+# Rules and layers
+# ==============================================================================
+GAP = 1.0                   # Activ to Activ in a row; keeps an isolated well one piece for Magic
+TRACK = 0.5                 # M3 channel and M4 bus pitch
+WIRE = 0.2
+PAD = 0.29
+STACK_PAD = 0.4
+VIA = 0.19
+BLOCK_SPACE = 4.0
+RK_PITCH = 2.0
+
+ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+NWELL, TGO = (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+LABEL = (50, 25)
+PIN = (50, 2)
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bandpass")
+
+
+def box(layer, left, bottom, right, top_):
+    top.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top_))
+
+
+def square(layer, x, y, side):
+    box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via(level, x, y, pad=PAD):
+    """A via from metal `level` to the one above, with its pads."""
+    square(VIAS[level], x, y, VIA)
+    square(METAL[level], x, y, pad)
+    square(METAL[level + 1], x, y, pad)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise SystemExit(f"bandpass.py: no PCell {name}; is KLAYOUT_PATH the kit's klayout folder?")
+    return cell
+
+
+def shapes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
+
+
+def um(value):
+    return f"{round(value, 3):g}u"
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+
+# ==============================================================================
+# Items: a placed PCell and its terminals (x, y, net, metal level)
+# ==============================================================================
+class Item:
+    def __init__(self, cell, left, right, height, terminals, gate_right=None, cap=False):
+        self.cell, self.left, self.right, self.height = cell, left, right, height
+        self.terminals, self.gate_right, self.cap = terminals, gate_right, cap
+
+
+def mos_item(name):
+    _, kind, drain, gate, source, body, w, l, ng, units = DEVICE[name]
+    if ng % units:
+        raise SystemExit(f"bandpass.py: {name} has {ng} fingers, which {units} units cannot share")
+    cell = pcell(kind, w=um(w / units), l=um(l), ng=ng // units)
+    width = w / ng
+    activ = shapes(cell, ACTIV)[0]
+    stripes = [b for b in shapes(cell, METAL[1]) if b.bottom >= -1e-6 and b.top <= width + 1e-6]
+    gates = shapes(cell, GATPOLY)
+    terminals = [(b.center().x, width - PAD / 2, source if n % 2 == 0 else drain, 1) for n, b in enumerate(stripes)]
+    terminals.append((-0.47, width + 0.315, gate, 1))
+    return Item(cell, activ.left, activ.right, width + 0.48, terminals, gate_right=gates[-1].right)
+
+
+def dummy_item(body):
+    item = mos_item(PAIR[0])
+    item.terminals = [(x, y, body, level) for x, y, _, level in item.terminals]
+    return item
+
+
+def tap_item(well, net):
+    cell = pcell("ntap1" if well == "nwell" else "ptap1", w="1u", l="1u")
+    return Item(cell, 0, 1, 1, [(0.5, 0.5, net, 1)])
+
+
+def cap_item(name):
+    cell = pcell("cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
+    upper, lower = CAPS[name]
+    side = CAP_SIDE
+    return Item(cell, -0.6, side + 0.6, side + 3.1, [(2.0, side + 1.8, lower, 5), (side - 6.0, side + 1.8, upper, 5)],
+                cap=True)
+
+
+DEVICE = {device[0]: device for device in MOS}
+
+
+# ==============================================================================
+# Drawing an item
+# ==============================================================================
+def draw(item, x, y):
+    if item.cell:
+        place(item.cell, x, y)
+    if item.gate_right is not None:
+        width = item.height - 0.48
+        box(GATPOLY, x - 0.62, y + width + 0.15, x + item.gate_right, y + width + 0.48)
+        square(CONT, x - 0.47, y + width + 0.315, 0.16)
+        square(METAL[1], x - 0.47, y + width + 0.315, 0.31)
+    if item.cap:
+        side = CAP_SIDE
+        # bottom plate: Metal5 tab up to its via
+        box(METAL[5], x + 1.8, y + side + 0.5, x + 2.2, y + side + 1.8 + PAD / 2)
+        # top plate: TopMetal1 tab down to a Metal5 island
+        box(TOPMETAL1, x + side - 7.0, y + side - 1.0, x + side - 5.0, y + side + 2.7)
+        square(TOPVIA1, x + side - 6.0, y + side + 1.8, 0.42)
+        square(METAL[5], x + side - 6.0, y + side + 1.8, 0.62)
+    terminals = []
+    for tx, ty, net, level in item.terminals:
+        tx, ty = x + tx, y + ty
+        # a stacked pad alone on M3 or M4 must meet the minimum metal area
+        for step in range(min(level, 2), max(level, 2)):
+            via(step, tx, ty, PAD if level < 3 else STACK_PAD)
+        terminals.append((tx, ty, net))
+    return terminals
+
+
+# ==============================================================================
+# Rows
+# ==============================================================================
+def fill_rows(items, well, body):
+    """Items left to right in rows of at most ROW_WIDTH, with a tap before any Activ farther than TAP_REACH."""
+    rows, row, width, last_tap = [], [], 0.0, None
+    for item in items:
+        size = item.right - item.left
+        tapped = bool(well) and (last_tap is None or width + size - last_tap > TAP_REACH)
+        need = size + GAP + (1 + GAP if tapped else 0) + (1 + GAP if well else 0)
+        if row and width + need > ROW_WIDTH:
+            if well:
+                row.append(tap_item(well, body))
+            rows.append(row)
+            row, width, last_tap, tapped = [], 0.0, None, bool(well)
+        if tapped:
+            row.append(tap_item(well, body))
+            width += 1 + GAP
+            last_tap = width - GAP
+        row.append(item)
+        width += size + GAP
+    if row:
+        if well:
+            row.append(tap_item(well, body))
+        rows.append(row)
+    return rows
+
+
+def centroid_rows(count, columns):
+    """A checkerboard of two devices, its rows flipped to bring their centroids together."""
+    rows = 2 * count // columns
+    if rows * columns != 2 * count:
+        raise SystemExit(f"bandpass.py: {2 * count} pair units do not fill rows of {columns}")
+    best = None
+    for mask in range(2 ** rows):
+        grid = [[(column + (mask >> row & 1)) % 2 for column in range(columns)] for row in range(rows)]
+        spots = [[(column, row) for row in range(rows) for column in range(columns) if grid[row][column] == side]
+                 for side in (0, 1)]
+        if len(spots[0]) != count:
+            continue
+        centres = [(sum(p[0] for p in side) / count, sum(p[1] for p in side) / count) for side in spots]
+        error = abs(centres[0][0] - centres[1][0]) + abs(centres[0][1] - centres[1][1])
+        if best is None or error < best[0] - 1e-9:
+            best = (error, grid)
+    return best[1]
+
+
+def mos_units(name):
+    return [mos_item(name) for _ in range(DEVICE[name][9])]
+
+
+def expand(order):
+    units = []
+    for entry in order:
+        if isinstance(entry, tuple):
+            first, second = (mos_units(name) for name in entry)
+            for n in range(len(first)):
+                units += [first[n], second[n]] if n % 2 == 0 else [second[n], first[n]]
+        elif entry in CAPS:
+            units.append(cap_item(entry))
+        else:
+            units += mos_units(entry)
+    return units
+
+
+def block_rows(well, body, order):
+    names = list(PAIR) if order == "pair" else [name for entry in order
+                                                for name in (entry if isinstance(entry, tuple) else [entry])]
+    strays = [name for name in names if name in DEVICE and DEVICE[name][5] != body]
+    if strays:
+        raise SystemExit(f"bandpass.py: {strays} have another body than the {body} well they are placed in")
+    if order == "pair":
+        rows = []
+        for line in centroid_rows(DEVICE[PAIR[0]][9], PAIR_COLUMNS):
+            row = [dummy_item(body)] + [mos_item(PAIR[side]) for side in line] + [dummy_item(body)]
+            rows += fill_rows(row, well, body)
+        return rows
+    if well is None:
+        return [[item] for item in expand(order)]
+    return fill_rows(expand(order), well, body)
+
+
+def row_nets(row):
+    return list(dict.fromkeys(net for item in row for _, _, net, _ in item.terminals))
+
+
+# ==============================================================================
+# Channels: one M3 track a net above each row, joined by the M4 bus
+# ==============================================================================
+channels = []               # (y of the first track, {net: [x, ...]}, [nets])
+
+
+def draw_row(row, x0, y0):
+    """Place a row from x0 and wire its terminals up into its channel. Gives its right edge and the channel's top."""
+    x, height, terminals = x0, 0.0, []
+    for item in row:
+        terminals += draw(item, x - item.left, y0)
+        height = max(height, item.height)
+        x += item.right - item.left + GAP
+    nets = row_nets(row)
+    first = y0 + height + 0.6
+    xs = {}
+    for tx, ty, net in terminals:
+        track_y = first + nets.index(net) * TRACK
+        box(METAL[2], tx - WIRE / 2, min(ty, track_y), tx + WIRE / 2, max(ty, track_y))
+        via(2, tx, track_y)
+        xs.setdefault(net, []).append(tx)
+    channels.append((first, xs, nets))
+    return x - GAP, first + (len(nets) - 1) * TRACK + 0.6
+
+
+# ==============================================================================
+# Plan: every PCell once, then the bus from the nets that leave a row
+# ==============================================================================
+plan = [(name, well, body, block_rows(well, body, order)) for name, well, body, order in BLOCKS]
+ring = Item(None, 0, 0, 0, [(0, -0.51, "vdd", 1)])
+
+uses = {}
+for _, well, _, rows in plan:
+    for row in rows + ([[ring]] if well == "isolated" else []):
+        for net in row_nets(row):
+            uses[net] = uses.get(net, 0) + 1
+for net in RK_NODES[0], RK_NODES[-1]:
+    uses[net] = uses.get(net, 0) + 1
+bus = [net for net in uses if uses[net] > 1 or net in PORTS]
+missing = [port for port in PORTS if port not in uses]
+if missing:
+    raise SystemExit(f"bandpass.py: ports on no device: {missing}")
+
+BUS_X0 = (len(RK_NODES) - 2) * RK_PITCH + RK_W + 1.5
+ROWS_X0 = BUS_X0 + (len(bus) - 1) * TRACK + 2.0
+bus_x = {net: BUS_X0 + n * TRACK for n, net in enumerate(bus)}
+
+# ==============================================================================
+# Blocks, bottom up
+# ==============================================================================
+y = 0.0
+for name, well, body, rows in plan:
+    inset = 3.05 if well == "isolated" else 0.9 if well else 0.0
+    left = ROWS_X0 + inset
+    bottom = top_y = y + inset
+    right = left
+    for row in rows:
+        row_right, top_y = draw_row(row, left, top_y)
+        right = max(right, row_right)
+    if well == "nwell":
+        box(NWELL, left - 0.9, bottom - 0.9, right + 0.9, top_y + 0.9)
+    if well:
+        box(TGO, left - 0.7, bottom - 0.7, right + 0.7, top_y)
+    if well == "isolated":
+        inner = db.DBox(left - 1.0, bottom - 1.0, right + 1.0, top_y + 1.0)
+        box_cell = pcell("isolbox", l=um(inner.width() + 2.1), w=um(inner.height() + 2.1),
+                         cont_ring="O", diode_layer="nil")
+        place(box_cell, inner.left, inner.bottom)
+        _, top_y = draw_row([ring], inner.left + 1.0, inner.top + 1.05)
+    y = top_y + BLOCK_SPACE
+
+# ==============================================================================
+# RK, beside the bus
+# ==============================================================================
+segment = pcell("rhigh", w=um(RK_W), l=um(RK_L), b=0)
+for n in range(len(RK_NODES) - 1):
+    place(segment, n * RK_PITCH, 0)
+for n in range(len(RK_NODES) - 2):
+    low, high = (-0.41, -0.15) if n % 2 == 0 else (RK_L + 0.15, RK_L + 0.41)
+    box(METAL[1], n * RK_PITCH + 0.02, low, (n + 1) * RK_PITCH + 0.48, high)
+rk_ends = Item(None, 0, 0, RK_L + 0.41, [(0.25, RK_L + 0.28, RK_NODES[0], 1),
+                                         ((len(RK_NODES) - 2) * RK_PITCH + 0.25, RK_L + 0.28, RK_NODES[-1], 1)])
+draw_row([rk_ends], 0, 0)
+
+# ==============================================================================
+# Tracks and bus
+# ==============================================================================
+spans = {}
+for first, xs, nets in channels:
+    for n, net in enumerate(nets):
+        track_y = first + n * TRACK
+        ends = xs[net] + ([bus_x[net]] if net in bus_x else [])
+        box(METAL[3], min(ends) - PAD / 2, track_y - WIRE / 2, max(ends) + PAD / 2, track_y + WIRE / 2)
+        if net in bus_x:
+            via(3, bus_x[net], track_y)
+            spans.setdefault(net, []).append(track_y)
+for net, ys in spans.items():
+    x = bus_x[net]
+    box(METAL[4], x - WIRE / 2, min(ys) - 0.4, x + WIRE / 2, max(ys) + 0.4)
+    top.shapes(layout.layer(*LABEL)).insert(db.DText(net, x, max(ys)))
+    if net in PORTS:
+        box(PIN, x - WIRE / 2, max(ys) - PAD / 2, x + WIRE / 2, max(ys))
+
+area = top.dbbox()
+print(f"bandpass: {area.width():.2f} x {area.height():.2f} um, {len(bus)} bus tracks")
+layout.write(globals().get("output", "build/gds/bandpass.gds"))
