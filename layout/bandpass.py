@@ -67,6 +67,10 @@ RK_W, RK_L = 0.5, 980
 
 PORTS = ["in", "out", "clampb", "vdd", "vss", "ilf", "ihf", "ifiltr"]
 
+# Nets whose capacitance counts: the Miller inputs and the coupling node get an
+# empty track on each side in every channel and on the bus.
+QUIET = ["x", "y", "g"]
+
 # ==============================================================================
 # Floor plan
 # ==============================================================================
@@ -319,10 +323,21 @@ def row_nets(row):
     return list(dict.fromkeys(net for item in row for _, _, net, _ in item.terminals))
 
 
+def slots(nets):
+    """{net: track number}, with a free track on each side of a quiet net."""
+    found, slot = {}, 0
+    for net in nets:
+        if net in QUIET and slot and list(found)[-1] not in QUIET:
+            slot += 1
+        found[net] = slot
+        slot += 2 if net in QUIET else 1
+    return found
+
+
 # ==============================================================================
 # Channels: one M3 track a net above each row, joined by the M4 bus
 # ==============================================================================
-channels = []               # (y of the first track, {net: [x, ...]}, [nets])
+channels = []               # (y of the first track, {net: [x, ...]}, {net: track number})
 
 
 def draw_row(row, x0, y0):
@@ -332,16 +347,16 @@ def draw_row(row, x0, y0):
         terminals += draw(item, x - item.left, y0)
         height = max(height, item.height)
         x += item.right - item.left + GAP
-    nets = row_nets(row)
+    track = slots(row_nets(row))
     first = y0 + height + 0.6
     xs = {}
     for tx, ty, net in terminals:
-        track_y = first + nets.index(net) * TRACK
+        track_y = first + track[net] * TRACK
         box(METAL[2], tx - WIRE / 2, min(ty, track_y), tx + WIRE / 2, max(ty, track_y))
         via(2, tx, track_y)
         xs.setdefault(net, []).append(tx)
-    channels.append((first, xs, nets))
-    return x - GAP, first + (len(nets) - 1) * TRACK + 0.6
+    channels.append((first, xs, track))
+    return x - GAP, first + max(track.values()) * TRACK + 0.6
 
 
 # ==============================================================================
@@ -363,8 +378,8 @@ if missing:
     raise SystemExit(f"bandpass.py: ports on no device: {missing}")
 
 BUS_X0 = (len(RK_NODES) - 2) * RK_PITCH + RK_W + 1.5
-ROWS_X0 = BUS_X0 + (len(bus) - 1) * TRACK + 2.0
-bus_x = {net: BUS_X0 + n * TRACK for n, net in enumerate(bus)}
+bus_x = {net: BUS_X0 + n * TRACK for net, n in slots(bus).items()}
+ROWS_X0 = max(bus_x.values()) + 2.0
 
 # ==============================================================================
 # Blocks, bottom up
@@ -407,8 +422,8 @@ draw_row([rk_ends], 0, 0)
 # Tracks and bus
 # ==============================================================================
 spans = {}
-for first, xs, nets in channels:
-    for n, net in enumerate(nets):
+for first, xs, track in channels:
+    for net, n in track.items():
         track_y = first + n * TRACK
         ends = xs[net] + ([bus_x[net]] if net in bus_x else [])
         box(METAL[3], min(ends) - PAD / 2, track_y - WIRE / 2, max(ends) + PAD / 2, track_y + WIRE / 2)

@@ -258,3 +258,31 @@ def test_operating_point_found_by_stepping_passes(tmp_path):
 def test_missing_run_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         waves.require_operating_point(tmp_path)
+
+
+# ---- extracted wiring capacitance ----------------------------------------------
+
+EXTRACTED = ["* bandpass, extracted by Magic",
+             ".subckt bandpass in out x y",
+             "X0 out x tail tail sg13_hv_nmos w=10u l=10u",
+             "Cw0 vss x 4e-14",
+             "Cw1 x y 6e-15",
+             "C2 out x 2.5fF",
+             "Cw3 y vss 1e-14",
+             "Cw4 x x 1e-12",
+             ".ends bandpass"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wirecap_sums_each_input(order):
+    from measure.wirecap import net_capacitance
+    totals = net_capacitance(EXTRACTED[::order], ["x", "y"])
+    assert totals["x"] == pytest.approx(48.5e-15)
+    assert totals["y"] == pytest.approx(16e-15)
+
+
+@pytest.mark.parametrize("lines", [EXTRACTED[:3], EXTRACTED + ["Cw9 x vss 1.5q"], EXTRACTED + ["Cw9 x vss"]])
+def test_wirecap_refuses_missing_or_garbled_cards(lines):
+    from measure.wirecap import net_capacitance
+    with pytest.raises(MeasureError):
+        net_capacitance(lines, ["x", "y"])
