@@ -3,6 +3,8 @@
 # ==============================================================================
 # Run in KLayout batch mode with the kit on KLAYOUT_PATH:
 #   klayout -zz -r layout/bandpass.py -rd output=build/gds/bandpass.gds
+import itertools
+
 import klayout.db as db
 
 # ==============================================================================
@@ -17,10 +19,10 @@ MOS = [("XNF1",  "nmosHV", "ifiltr", "ifiltr", "vss",  "vss",    5,     10,   1,
        ("XNT2",  "nmosHV", "tail",   "ifiltr", "vss",  "vss",    5,     10,   1,  1),
        ("XNP1",  "nmosHV", "pb",     "ifiltr", "vss",  "vss",    5,     10,   1,  1),
        ("XNV1",  "nmosHV", "vb",     "ifiltr", "vss",  "vss",    5,     10,   1,  1),
-       ("XNDL",  "nmosHV", "ilf",    "ilf",    "vss",  "vss",    5,     10,   1,  1),
-       ("XNSL",  "nmosHV", "vgl",    "ilf",    "vss",  "vss",    5,     10,   1,  1),
-       ("XNDH",  "nmosHV", "ihf",    "ihf",    "vss",  "vss",    5,     10,   1,  1),
-       ("XNSH",  "nmosHV", "vgh",    "ihf",    "vss",  "vss",    5,     10,   1,  1),
+       ("XNDL",  "nmosHV", "ilf",    "ilf",    "vss",  "vss",    20,    5,    2,  1),
+       ("XNSL",  "nmosHV", "vgl",    "ilf",    "vss",  "vss",    20,    5,    2,  1),
+       ("XNDH",  "nmosHV", "ihf",    "ihf",    "vss",  "vss",    20,    5,    2,  1),
+       ("XNSH",  "nmosHV", "vgh",    "ihf",    "vss",  "vss",    20,    5,    2,  1),
        ("XPB1",  "pmosHV", "pb",     "pb",     "vdd",  "vdd",    20,    5,    2,  1),
        ("XPF1",  "pmosHV", "vin",    "pb",     "vdd",  "vdd",    20,    5,    2,  1),
        ("XPF2",  "pmosHV", "vin",    "pb",     "vdd",  "vdd",    20,    5,    2,  1),
@@ -42,8 +44,8 @@ MOS = [("XNF1",  "nmosHV", "ifiltr", "ifiltr", "vss",  "vss",    5,     10,   1,
        ("XRH5",  "pmosHV", "rh4",    "vgh",    "y",    "vin",    0.35,  10,   1,  1),
        ("XSX",   "pmosHV", "x",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
        ("XSY",   "pmosHV", "y",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
-       ("XMY",   "nmosHV", "nd",     "y",      "tail", "tail",   90,    10,   9,  9),
-       ("XMX",   "nmosHV", "out",    "x",      "tail", "tail",   90,    10,   9,  9),
+       ("XMY",   "nmosHV", "nd",     "y",      "tail", "vss",    90,    10,   9,  9),
+       ("XMX",   "nmosHV", "out",    "x",      "tail", "vss",    90,    10,   9,  9),
        ("XML1",  "pmosHV", "nd",     "nd",     "nl1",  "vdd",    90,    10,   9,  3),
        ("XML2",  "pmosHV", "nl1",    "nd",     "nl2",  "vdd",    90,    10,   9,  3),
        ("XML3",  "pmosHV", "nl2",    "nd",     "vdd",  "vdd",    90,    10,   9,  3),
@@ -59,7 +61,7 @@ MOS += [(f"XRL{n}", "pmosHV", "vin" if n == 1 else f"rl{n - 1}", "vgl", "x" if n
 CAP_SIDE = 36.51
 CAPS = {"XCC1": ("in", "g"), "XCC2": ("in", "g"),
         "XCL1": ("out", "x"), "XCL2": ("out", "x"), "XCL3": ("out", "x"),
-        "XCH1": ("vss", "y"), "XCH2": ("vss", "y")}
+        "XCH1": ("vss", "y")}
 
 # RK: straight rhigh segments from out to nd, joined by metal
 RK_NODES = ["out", "rk1", "rk2", "rk3", "rk4", "rk5", "nd"]
@@ -83,22 +85,24 @@ def spread(many, few):
 
 
 # Blocks from the bottom up: (name, well, body, device order). A pair of names
-# interleaves their units; "pair" rows come from the common-centroid pattern.
+# interleaves their units; "pair" and "caps" rows come from common-centroid patterns.
 BLOCKS = [("bias",      "substrate", "vss",  ["XNF1", "XNF2", "XNT1", "XNT2", "XNP1", "XNV1",
                                                "XNDL", "XNSL", "XNDH", "XNSH"]),
           ("vdd",       "nwell",     "vdd",  ["XPV1", "XPB1", "XPF1", "XPF2", "XPF3",
                                                ("XML1", "XMO1"), ("XML2", "XMO2"), ("XML3", "XMO3")]),
-          ("pair",      "isolated",  "tail", "pair"),
+          ("pair",      "substrate", "vss",  "pair"),
           ("stacks",    "nwell",     "vin",  spread([f"XRL{n}" for n in range(1, RLF + 1)],
                                                     ["XRH1", "XRH2", "XRH3", "XRH4", "XRH5"])
                                              + ["XPS1", "XPS2", "XPS3", "XSX", "XSY"]),
           ("rlf_gate",  "isolated",  "vgl",  ["XNOL"]),
           ("rhf_gate",  "isolated",  "vgh",  ["XNOH"]),
-          ("caps",      None,        None,   ["XCC1", "XCL1", "XCH1", "XCL2", "XCH2", "XCL3", "XCC2"]),
+          ("caps",      None,        None,   "caps"),
           ("coupling",  "nwell",     "vb",   ["XPRA", "XPRB", "XSG"]),
           ("replica",   "nwell",     "vr",   ["XPV2"])]
 PAIR = ("XMY", "XMX")
 PAIR_COLUMNS = 3
+CAP_COLUMNS = 2
+CAP_MATCHED = ("x", "y")    # bottom plates of Clf and Chf, whose ratio sets the gain
 ROW_WIDTH = 88.0            # device rows, right of the bus
 TAP_REACH = 18.0            # latch-up: every Activ within 20 um of a tap
 
@@ -190,6 +194,10 @@ def dummy_item(body):
     item = mos_item(PAIR[0])
     item.terminals = [(x, y, body, level) for x, y, _, level in item.terminals]
     return item
+
+
+def gap_item():
+    return Item(None, 0, CAP_SIDE + 1.2, 0, [])
 
 
 def tap_item(well, net):
@@ -284,6 +292,28 @@ def centroid_rows(count, columns):
     return best[1]
 
 
+def cap_grid(names, columns):
+    """Capacitor units on a grid: the Clf and Chf centroids together first, then every group's on the middle."""
+    rows = -(-len(names) // columns)
+    spots = [(column, row) for row in range(rows) for column in range(columns)]
+    labels = [CAPS[name][1] for name in names] + [None] * (len(spots) - len(names))
+    middle = ((columns - 1) / 2, (rows - 1) / 2)
+    best = None
+    for order in sorted(set(itertools.permutations(labels)), key=lambda order: [str(label) for label in order]):
+        centres = {}
+        for label in set(labels) - {None}:
+            taken = [spot for spot, mark in zip(spots, order) if mark == label]
+            centres[label] = (sum(p[0] for p in taken) / len(taken), sum(p[1] for p in taken) / len(taken))
+        apart = [abs(a - b) for a, b in zip(*(centres[label] for label in CAP_MATCHED))]
+        spread_out = sum(abs(c[0] - middle[0]) + abs(c[1] - middle[1]) for c in centres.values())
+        cost = 10 * sum(apart) + spread_out
+        if best is None or cost < best[0] - 1e-9:
+            best = (cost, order)
+    free = {label: [name for name in names if CAPS[name][1] == label] for label in set(labels) - {None}}
+    grid = [free[label].pop(0) if label else None for label in best[1]]
+    return [grid[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
 def mos_units(name):
     return [mos_item(name) for _ in range(DEVICE[name][9])]
 
@@ -303,7 +333,7 @@ def expand(order):
 
 
 def block_rows(well, body, order):
-    names = list(PAIR) if order == "pair" else [name for entry in order
+    names = list(PAIR) if order == "pair" else list(CAPS) if order == "caps" else [name for entry in order
                                                 for name in (entry if isinstance(entry, tuple) else [entry])]
     strays = [name for name in names if name in DEVICE and DEVICE[name][5] != body]
     if strays:
@@ -314,8 +344,8 @@ def block_rows(well, body, order):
             row = [dummy_item(body)] + [mos_item(PAIR[side]) for side in line] + [dummy_item(body)]
             rows += fill_rows(row, well, body)
         return rows
-    if well is None:
-        return [[item] for item in expand(order)]
+    if order == "caps":
+        return [[cap_item(name) if name else gap_item() for name in line] for line in cap_grid(list(CAPS), CAP_COLUMNS)]
     return fill_rows(expand(order), well, body)
 
 
