@@ -428,6 +428,8 @@ for name, well, body, rows in plan:
     if well:
         box(TGO, left - 0.7, bottom - 0.7, right + 0.7, top_y)
     if well == "isolated":
+        # Drawn without the diode recognition layer, because Magic has no isolbox
+        # device: the p-well inside is then simply the followers' body net.
         inner = db.DBox(left - 1.0, bottom - 1.0, right + 1.0, top_y + 1.0)
         box_cell = pcell("isolbox", l=um(inner.width() + 2.1), w=um(inner.height() + 2.1),
                          cont_ring="O", diode_layer="nil")
