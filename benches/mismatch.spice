@@ -16,11 +16,12 @@ Rsel   sel_s   sel 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(bath_rec) v(vcm) v(out)
+save v(bath_rec) v(vcm) v(inp) v(inn) v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(xch.oa_out) v(out)
 tran 5u 20m 0 10u
 linearize
 let src = v(bath_rec) - v(vcm)
-wrdata mismatch_tran.dat src v(out)
+let vin = v(inp) - v(inn)
+wrdata mismatch_tran.dat src vin v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(xch.oa_out) v(out)
 destroy all
 
 * the coupling poles sit at millihertz, far below the cut-off read here

@@ -12,6 +12,9 @@ from .waves import MeasureError, column, complex_column, emit, read_table, requi
 
 TONE = 500.0
 WINDOW = (0.01, 0.02)
+STAGES = [("pa", "vin", "v(xch.pa_out)"), ("sfcs", "v(xch.pa_out)", "v(xch.cs_out)"),
+          ("bp1", "v(xch.cs_out)", "v(xch.bp1_out)"), ("bp2", "v(xch.bp1_out)", "v(xch.bp2_out)"),
+          ("oa", "v(xch.bp2_out)", "v(xch.oa_out)")]
 
 
 def lower_cutoff(frequency, response, reference=TONE):
@@ -40,6 +43,11 @@ def main(folder):
     if source <= 0:
         raise MeasureError("no source tone")
     emit("gain_vv", amplitude(time, column(table, "v(out)"), TONE, *WINDOW) / source)
+    for stage, before, after in STAGES:
+        ahead = amplitude(time, column(table, before), TONE, *WINDOW)
+        if ahead <= 0:
+            raise MeasureError(f"no tone ahead of {stage}")
+        emit(f"{stage}_gain", amplitude(time, column(table, after), TONE, *WINDOW) / ahead)
 
     sweep = read_table(folder / "mismatch_ac.dat")
     emit("f_low_hz", lower_cutoff(column(sweep, "frequency"), complex_column(sweep, "response")))
