@@ -108,12 +108,66 @@ XML3   nl2    nd     vdd    vdd sg13_hv_pmos w=90u l=10u ng=9
 XMO1   out    nd     no1    vdd sg13_hv_pmos w=90u l=10u ng=9  $ load output, matches the diode
 XMO2   no1    nd     no2    vdd sg13_hv_pmos w=90u l=10u ng=9
 XMO3   no2    nd     vdd    vdd sg13_hv_pmos w=90u l=10u ng=9
-XRK1   out    rk1    vss    rhigh w=0.5u l=980u b=0                $ RK 16 Mohm in six, Kvd near 180
-XRK2   rk1    rk2    vss    rhigh w=0.5u l=980u b=0
-XRK3   rk2    rk3    vss    rhigh w=0.5u l=980u b=0
-XRK4   rk3    rk4    vss    rhigh w=0.5u l=980u b=0
-XRK5   rk4    rk5    vss    rhigh w=0.5u l=980u b=0
-XRK6   rk5    nd     vss    rhigh w=0.5u l=980u b=0
+XRK1   out    rk1    vss    rhigh w=0.5u l=98u b=0                 $ RK 16 Mohm in 60 segments, Kvd near 180
+XRK2   rk1    rk2    vss    rhigh w=0.5u l=98u b=0
+XRK3   rk2    rk3    vss    rhigh w=0.5u l=98u b=0
+XRK4   rk3    rk4    vss    rhigh w=0.5u l=98u b=0
+XRK5   rk4    rk5    vss    rhigh w=0.5u l=98u b=0
+XRK6   rk5    rk6    vss    rhigh w=0.5u l=98u b=0
+XRK7   rk6    rk7    vss    rhigh w=0.5u l=98u b=0
+XRK8   rk7    rk8    vss    rhigh w=0.5u l=98u b=0
+XRK9   rk8    rk9    vss    rhigh w=0.5u l=98u b=0
+XRK10  rk9    rk10   vss    rhigh w=0.5u l=98u b=0
+XRK11  rk10   rk11   vss    rhigh w=0.5u l=98u b=0
+XRK12  rk11   rk12   vss    rhigh w=0.5u l=98u b=0
+XRK13  rk12   rk13   vss    rhigh w=0.5u l=98u b=0
+XRK14  rk13   rk14   vss    rhigh w=0.5u l=98u b=0
+XRK15  rk14   rk15   vss    rhigh w=0.5u l=98u b=0
+XRK16  rk15   rk16   vss    rhigh w=0.5u l=98u b=0
+XRK17  rk16   rk17   vss    rhigh w=0.5u l=98u b=0
+XRK18  rk17   rk18   vss    rhigh w=0.5u l=98u b=0
+XRK19  rk18   rk19   vss    rhigh w=0.5u l=98u b=0
+XRK20  rk19   rk20   vss    rhigh w=0.5u l=98u b=0
+XRK21  rk20   rk21   vss    rhigh w=0.5u l=98u b=0
+XRK22  rk21   rk22   vss    rhigh w=0.5u l=98u b=0
+XRK23  rk22   rk23   vss    rhigh w=0.5u l=98u b=0
+XRK24  rk23   rk24   vss    rhigh w=0.5u l=98u b=0
+XRK25  rk24   rk25   vss    rhigh w=0.5u l=98u b=0
+XRK26  rk25   rk26   vss    rhigh w=0.5u l=98u b=0
+XRK27  rk26   rk27   vss    rhigh w=0.5u l=98u b=0
+XRK28  rk27   rk28   vss    rhigh w=0.5u l=98u b=0
+XRK29  rk28   rk29   vss    rhigh w=0.5u l=98u b=0
+XRK30  rk29   rk30   vss    rhigh w=0.5u l=98u b=0
+XRK31  rk30   rk31   vss    rhigh w=0.5u l=98u b=0
+XRK32  rk31   rk32   vss    rhigh w=0.5u l=98u b=0
+XRK33  rk32   rk33   vss    rhigh w=0.5u l=98u b=0
+XRK34  rk33   rk34   vss    rhigh w=0.5u l=98u b=0
+XRK35  rk34   rk35   vss    rhigh w=0.5u l=98u b=0
+XRK36  rk35   rk36   vss    rhigh w=0.5u l=98u b=0
+XRK37  rk36   rk37   vss    rhigh w=0.5u l=98u b=0
+XRK38  rk37   rk38   vss    rhigh w=0.5u l=98u b=0
+XRK39  rk38   rk39   vss    rhigh w=0.5u l=98u b=0
+XRK40  rk39   rk40   vss    rhigh w=0.5u l=98u b=0
+XRK41  rk40   rk41   vss    rhigh w=0.5u l=98u b=0
+XRK42  rk41   rk42   vss    rhigh w=0.5u l=98u b=0
+XRK43  rk42   rk43   vss    rhigh w=0.5u l=98u b=0
+XRK44  rk43   rk44   vss    rhigh w=0.5u l=98u b=0
+XRK45  rk44   rk45   vss    rhigh w=0.5u l=98u b=0
+XRK46  rk45   rk46   vss    rhigh w=0.5u l=98u b=0
+XRK47  rk46   rk47   vss    rhigh w=0.5u l=98u b=0
+XRK48  rk47   rk48   vss    rhigh w=0.5u l=98u b=0
+XRK49  rk48   rk49   vss    rhigh w=0.5u l=98u b=0
+XRK50  rk49   rk50   vss    rhigh w=0.5u l=98u b=0
+XRK51  rk50   rk51   vss    rhigh w=0.5u l=98u b=0
+XRK52  rk51   rk52   vss    rhigh w=0.5u l=98u b=0
+XRK53  rk52   rk53   vss    rhigh w=0.5u l=98u b=0
+XRK54  rk53   rk54   vss    rhigh w=0.5u l=98u b=0
+XRK55  rk54   rk55   vss    rhigh w=0.5u l=98u b=0
+XRK56  rk55   rk56   vss    rhigh w=0.5u l=98u b=0
+XRK57  rk56   rk57   vss    rhigh w=0.5u l=98u b=0
+XRK58  rk57   rk58   vss    rhigh w=0.5u l=98u b=0
+XRK59  rk58   rk59   vss    rhigh w=0.5u l=98u b=0
+XRK60  rk59   nd     vss    rhigh w=0.5u l=98u b=0
 
 *==============================================================================
 * Filter capacitors

@@ -63,9 +63,10 @@ CAPS = {"XCC1": ("in", "g"), "XCC2": ("in", "g"),
         "XCL1": ("out", "x"), "XCL2": ("out", "x"), "XCL3": ("out", "x"),
         "XCH1": ("vss", "y")}
 
-# RK: straight rhigh segments from out to nd, joined by metal
-RK_NODES = ["out", "rk1", "rk2", "rk3", "rk4", "rk5", "nd"]
-RK_W, RK_L = 0.5, 980
+# RK: straight rhigh segments from out to nd, 5880 um in all, joined by metal
+RK_SEGMENTS = 60
+RK_NODES = ["out"] + [f"rk{n}" for n in range(1, RK_SEGMENTS)] + ["nd"]
+RK_W, RK_L = 0.5, 98
 
 PORTS = ["in", "out", "clampb", "vdd", "vss", "ilf", "ihf", "ifiltr"]
 
@@ -116,7 +117,8 @@ PAD = 0.29
 STACK_PAD = 0.4
 VIA = 0.19
 BLOCK_SPACE = 4.0
-RK_PITCH = 2.0
+RK_PITCH = 1.4              # SalBlock 0.9 wide, 0.5 apart
+RK_X0 = 1.5
 
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 NWELL, TGO = (31, 0), (44, 0)
@@ -407,14 +409,33 @@ missing = [port for port in PORTS if port not in uses]
 if missing:
     raise SystemExit(f"bandpass.py: ports on no device: {missing}")
 
-BUS_X0 = (len(RK_NODES) - 2) * RK_PITCH + RK_W + 1.5
+BUS_X0 = 1.0
 bus_x = {net: BUS_X0 + n * TRACK for net, n in slots(bus).items()}
 ROWS_X0 = max(bus_x.values()) + 2.0
 
 # ==============================================================================
+# RK, folded below the rows
+# ==============================================================================
+# The PCell is turned a quarter, so every segment lies along x and the chain
+# meanders up on Metal1 joints. An even count brings both ends to the bus side.
+if RK_SEGMENTS % 2:
+    raise SystemExit(f"bandpass.py: RK in {RK_SEGMENTS} segments ends on the far side from the bus")
+segment = pcell("rhigh", w=um(RK_W), l=um(RK_L), b=0)
+for n in range(RK_SEGMENTS):
+    top.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(RK_X0 + RK_L, n * RK_PITCH))))
+for n in range(RK_SEGMENTS - 1):
+    left, right = (RK_X0 + RK_L + 0.15, RK_X0 + RK_L + 0.41) if n % 2 == 0 else (RK_X0 - 0.41, RK_X0 - 0.15)
+    box(METAL[1], left, n * RK_PITCH + 0.02, right, (n + 1) * RK_PITCH + 0.48)
+box(METAL[1], RK_X0 - 1.35, 0.02, RK_X0 - 0.15, 0.48)
+last = (RK_SEGMENTS - 1) * RK_PITCH
+rk_ends = Item(None, 0, 0, last + RK_W + 0.2, [(RK_X0 - 1.2, 0.25, RK_NODES[0], 1),
+                                               (RK_X0 - 0.28, last + 0.25, RK_NODES[-1], 1)])
+_, y = draw_row([rk_ends], 0, 0)
+
+# ==============================================================================
 # Blocks, bottom up
 # ==============================================================================
-y = 0.0
+y += BLOCK_SPACE
 for name, well, body, rows in plan:
     inset = 3.05 if well == "isolated" else 0.9 if well else 0.0
     left = ROWS_X0 + inset
@@ -436,19 +457,6 @@ for name, well, body, rows in plan:
         place(box_cell, inner.left, inner.bottom)
         _, top_y = draw_row([ring], inner.left + 1.0, inner.top + 1.05)
     y = top_y + BLOCK_SPACE
-
-# ==============================================================================
-# RK, beside the bus
-# ==============================================================================
-segment = pcell("rhigh", w=um(RK_W), l=um(RK_L), b=0)
-for n in range(len(RK_NODES) - 1):
-    place(segment, n * RK_PITCH, 0)
-for n in range(len(RK_NODES) - 2):
-    low, high = (-0.41, -0.15) if n % 2 == 0 else (RK_L + 0.15, RK_L + 0.41)
-    box(METAL[1], n * RK_PITCH + 0.02, low, (n + 1) * RK_PITCH + 0.48, high)
-rk_ends = Item(None, 0, 0, RK_L + 0.41, [(0.25, RK_L + 0.28, RK_NODES[0], 1),
-                                         ((len(RK_NODES) - 2) * RK_PITCH + 0.25, RK_L + 0.28, RK_NODES[-1], 1)])
-draw_row([rk_ends], 0, 0)
 
 # ==============================================================================
 # Tracks and bus
