@@ -11,7 +11,7 @@ Rsrc   src     in      10k
 Xilf   ilf     vdd     ibias idc={iband}
 Xihf   ihf     vdd     ibias idc={iband}
 Xifil  ifiltr  vdd     ibias idc=2u
-XBP    in out vdd 0 ilf ihf ifiltr bandpass
+XBP    in out vdd vdd 0 ilf ihf ifiltr bandpass
 
 * next stage's coupling capacitor and the wire
 XCn    nxt     out     cap_cmim w=51.5u l=51.5u

@@ -9,6 +9,7 @@
 .include $ROOT/cells/bandpass.spice
 .include $ROOT/cells/outamp.spice
 .include $ROOT/cells/colsw.spice
+.include $ROOT/cells/settledrv.spice
 .include $ROOT/cells/channel.spice
 
 * supplies
@@ -20,6 +21,10 @@ Vddb   vddb    0       {vdd}
 Vbath  vcm_s   0       1.3
 Rbath  vcm_s   vcm     100
 
+* settle released; benches that pulse it set its pwl with 5 ns edges
+Vset   settle_s 0      0
+Rset   settle_s settle 1k
+
 * bench currents: V/R of a kit rhigh where gain rides on them
 Xipre  ipre    vddb 0  vrbias vref=0.3535
 Xisf   isf     vddb    ibias  idc=2u
@@ -30,5 +35,5 @@ Xifil  ifiltr  vddb    ibias  idc=4u
 Xiout  iout    vddb 0  vrbias vref=0.2828
 
 * channel and the column: 5 pF and the rest of the column
-XCH    inp inn vcm out sel vdd vddl 0 ipre isf ics ilf ihf ifiltr iout channel
+XCH    inp inn vcm out sel settle vdd vddl 0 ipre isf ics ilf ihf ifiltr iout channel
 Ccol   out     0       5p

@@ -1,7 +1,7 @@
 * bandpass.spice - Miller band-pass filter stage
 *==============================================================================
 
-.subckt bandpass in out vdd vss ilf ihf ifiltr
+.subckt bandpass in out clampb vdd vss ilf ihf ifiltr
 
 *==============================================================================
 * Bias from ifiltr
@@ -125,5 +125,15 @@ XCL2   out    x      cap_cmim w=36.51u l=36.51u
 XCL3   out    x      cap_cmim w=36.51u l=36.51u
 XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf, 2 pF unit
 XCH2   vss    y      cap_cmim w=36.51u l=36.51u
+
+*==============================================================================
+* Settle switches
+*==============================================================================
+* Each switch sits in the well of the pseudo-resistor beside it, so its
+* junctions rest at zero bias when off. y is clamped and released with x, so
+* the Miller output rests at its DC level at release and Clf stores no lag.
+XSG    g      clampb vb     vb  sg13_hv_pmos w=0.5u l=0.5u ng=1 $ coupling node to VB
+XSX    x      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Clf
+XSY    y      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Chf
 
 .ends bandpass

@@ -2,15 +2,18 @@
 *==============================================================================
 * Channel: preamplifier to column line
 *==============================================================================
-.subckt channel inp inn vcm out sel vdd vddl vss ipre isf ics ilf ihf ifiltr iout
+.subckt channel inp inn vcm out sel settle vdd vddl vss ipre isf ics ilf ihf ifiltr iout
 
 * signal chain
 XPA   inp     inn     pa_out  vdd vss ipre                 preamp
-XSF   pa_out  cs_out  vdd vss isf ics                      sfcs
-XBP1  cs_out  bp1_out vdd vss ilf ihf ifiltr               bandpass
-XBP2  bp1_out bp2_out vdd vss ilf ihf ifiltr               bandpass
-XOA   bp2_out oa_out  vdd vss iout                         outamp
+XSF   pa_out  cs_out  clampb vdd vss isf ics               sfcs
+XBP1  cs_out  bp1_out clampb vdd vss ilf ihf ifiltr        bandpass
+XBP2  bp1_out bp2_out clampb vdd vss ilf ihf ifiltr        bandpass
+XOA   bp2_out oa_out  clamp vdd vss iout                   outamp
 XSW   oa_out  out     sel vdd vddl vss                     colsw
+
+* settle clamps on every coupling node
+XSD   settle  clamp   clampb vdd vddl vss                  settledrv
 
 * electrode leads under the passivation, to the bath
 XCinp inp     vcm     cparasitic c=0.8p

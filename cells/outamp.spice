@@ -2,7 +2,7 @@
 * outamp.spice - output amplifier driving the column switch
 *==============================================================================
 
-.subckt outamp in out vdd vss iout
+.subckt outamp in out clamp vdd vss iout
 
 *------------------------------------------------------------------------------
 * Bias mirrors
@@ -26,6 +26,7 @@ XCc     gin    in                   cap_cmim w=51.6u l=51.6u         $ Cc 4 pF
 * ngspice creeping along the subthreshold curve into a transient op.
 XMNpr1  gin    gin    vss    vss    sg13_hv_nmos w=1u   l=4u   ng=1  $ off diode, 15 mHz with Cc at tt
 XMNpr2  vss    vss    gin    vss    sg13_hv_nmos w=1u   l=4u   ng=1  $ antiparallel, symmetric swing
+XMNset  gin    clamp  vss    vss    sg13_hv_nmos w=0.5u l=0.5u ng=1  $ settle switch to the rest level
 
 * Each follower lifts its output by Vsg plus 0.6 V on rhigh, which keeps the
 * pair's tail clear of vdd at ss and its drains in saturation at ff.

@@ -2,7 +2,7 @@
 * sfcs.spice - coupled PMOS follower and degenerated common-source stage
 *==============================================================================
 
-.subckt sfcs in out vdd vss isf ics
+.subckt sfcs in out clampb vdd vss isf ics
 
 *------------------------------------------------------------------------------
 * Follower bias from isf
@@ -34,6 +34,7 @@ XCc     in    gate  cap_cmim w=51.5u l=51.5u                      $ Cc 4 pF
 * gate node would feed its substrate leakage into the coupling node.
 XMpr1   vb    prm   prm   vb   sg13_hv_pmos w=2u  l=0.5u ng=1   $ 0.7T at tt, 9G at ff_hot
 XMpr2   gate  prm   prm   vb   sg13_hv_pmos w=2u  l=0.5u ng=1   $ 0.7T at tt, 9G at ff_hot
+XMset   gate  clampb vb   vb   sg13_hv_pmos w=0.5u l=0.5u ng=1  $ settle switch, same well
 XMsf    vss   gate  gate2 gate2 sg13_hv_pmos w=40u l=2u ng=4    $ 2 follower units, 4 uA, own well
 
 *------------------------------------------------------------------------------
