@@ -16,55 +16,46 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* reference state at full supply
+* reference state at full supply, settle released
 op
 let idd = -i(vdd)
 set idd_op = "$&idd"
-let cm = v(xch.xpa.mid)
-set pa_cm_op = "$&cm"
-let cm = v(xch.xpa.cmsink)
-set pa_drive_op = "$&cm"
-let cm = v(xch.xoa.mid)
-set oa_cm_op = "$&cm"
-let cm = v(xch.xoa.sinkg)
-set oa_drive_op = "$&cm"
+let level = v(xch.xpa.mid)
+set pa_cm_op = "$&level"
+let level = v(xch.xpa.cmsink)
+set pa_drive_op = "$&level"
+let level = v(xch.xoa.mid)
+set oa_cm_op = "$&level"
+let level = v(xch.xoa.sinkg)
+set oa_drive_op = "$&level"
+let level = v(xch.cs_out)
+set cs_out_op = "$&level"
+let level = v(xch.bp1_out)
+set bp1_out_op = "$&level"
+let level = v(xch.bp2_out)
+set bp2_out_op = "$&level"
+let level = v(out)
+set column_op = "$&level"
 
-* The coupling and Clf capacitors keep their operating-point charge, because
-* they settle on the pseudo-resistors in seconds and the powerup bench shows that.
-let q = v(xch.xsf.xcc.1) - v(xch.xsf.gate)
-alter @c.xch.xsf.xcc.c1[ic] = q
-let q = v(xch.xbp1.xcc1.1) - v(xch.xbp1.g)
-alter @c.xch.xbp1.xcc1.c1[ic] = q
-let q = v(xch.xbp1.xcc2.1) - v(xch.xbp1.g)
-alter @c.xch.xbp1.xcc2.c1[ic] = q
-let q = v(xch.xbp2.xcc1.1) - v(xch.xbp2.g)
-alter @c.xch.xbp2.xcc1.c1[ic] = q
-let q = v(xch.xbp2.xcc2.1) - v(xch.xbp2.g)
-alter @c.xch.xbp2.xcc2.c1[ic] = q
-let q = v(xch.xoa.xcc.1) - v(xch.bp2_out)
-alter @c.xch.xoa.xcc.c1[ic] = q
-let q = v(xch.xbp1.xcl1.1) - v(xch.xbp1.x)
-alter @c.xch.xbp1.xcl1.c1[ic] = q
-let q = v(xch.xbp1.xcl2.1) - v(xch.xbp1.x)
-alter @c.xch.xbp1.xcl2.c1[ic] = q
-let q = v(xch.xbp1.xcl3.1) - v(xch.xbp1.x)
-alter @c.xch.xbp1.xcl3.c1[ic] = q
-let q = v(xch.xbp2.xcl1.1) - v(xch.xbp2.x)
-alter @c.xch.xbp2.xcl1.c1[ic] = q
-let q = v(xch.xbp2.xcl2.1) - v(xch.xbp2.x)
-alter @c.xch.xbp2.xcl2.c1[ic] = q
-let q = v(xch.xbp2.xcl3.1) - v(xch.xbp2.x)
-alter @c.xch.xbp2.xcl3.c1[ic] = q
-
-* supplies ramp from 0 V, the bench currents are on from the start
+* The transient starts from its own operating point with both supplies at 0 V,
+* so the bath and the electrodes sit at 1.3 V and every capacitor is at rest.
+* With uic the input gates would start at 0 V and charge through the electrodes
+* in the first step. The sequencer leaves reset at the ramp's end and holds
+* settle for the frames below, and settle follows vddl up.
 let supply = @vdd[dc]
 set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
+let frames = 12
+let release = 10u + frames*50u
+let released = release + 5n
+alter @vdd[dc] = 0
+alter @vddl[dc] = 0
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
-save time i(vdd) v(xch.xpa.mid) v(xch.xpa.cmsink) v(xch.xoa.mid) v(xch.xoa.sinkg)
-tran 0.1u 1m 0 0.2u uic
+alter @vset[pwl] = [ 0 0 10u $vddl_param $&release $vddl_param $&released 0 ]
+save time i(vdd) v(inp) v(inn) v(xch.xpa.mid) v(xch.xpa.cmsink) v(xch.xoa.mid) v(xch.xoa.sinkg) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out)
+tran 0.1u 1m 0 0.2u
 
 let idd = -i(vdd)
 let idd_ref = 0*time + $idd_op
@@ -76,6 +67,20 @@ let oa_cm = v(xch.xoa.mid)
 let oa_cm_ref = 0*time + $oa_cm_op
 let oa_drive = v(xch.xoa.sinkg)
 let oa_drive_ref = 0*time + $oa_drive_op
-wrdata startup.dat idd idd_ref pa_cm pa_cm_ref pa_drive pa_drive_ref oa_cm oa_cm_ref oa_drive oa_drive_ref
+let cs_out = v(xch.cs_out)
+let cs_out_ref = 0*time + $cs_out_op
+let bp1_out = v(xch.bp1_out)
+let bp1_out_ref = 0*time + $bp1_out_op
+let bp2_out = v(xch.bp2_out)
+let bp2_out_ref = 0*time + $bp2_out_op
+let column = v(out)
+let column_ref = 0*time + $column_op
+
+* the power-up kick left on the electrodes, which decays with Rct Cdl
+let kick = 1e3*(v(inp) - v(inn))
+let last = kick[length(kick) - 1]
+echo "electrode_kick_mv = $&last"
+
+wrdata startup.dat idd idd_ref pa_cm pa_cm_ref pa_drive pa_drive_ref oa_cm oa_cm_ref oa_drive oa_drive_ref cs_out cs_out_ref bp1_out bp1_out_ref bp2_out bp2_out_ref column column_ref
 .endc
 .end

@@ -4,8 +4,8 @@ import numpy as np
 from .waves import MeasureError
 
 
-def settle_time(time, signal, target, tolerance, start):
-    """Time after start from which signal stays within tolerance (relative) of target.
+def settle_time_within(time, signal, target, band, start):
+    """Time after start from which signal stays within band (volts or amperes) of target.
 
     The signal must be inside the band at the end of the record; a record that never
     settles is an error, not a long time.
@@ -14,9 +14,8 @@ def settle_time(time, signal, target, tolerance, start):
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
         raise MeasureError("time and signal differ in length or are empty")
-    if target == 0:
-        raise MeasureError("a relative band around zero is empty")
-    band = abs(target) * tolerance
+    if not band > 0:
+        raise MeasureError("an empty band")
     outside = np.abs(signal - target) > band
     if outside[-1]:
         raise MeasureError(f"not settled at the end: {signal[-1]:g} against {target:g}")

@@ -91,17 +91,17 @@ def test_settle_of_an_exponential():
     tau = 2e-6
     time = np.linspace(0, 100e-6, 100001)
     rising = np.where(time < 10e-6, 0.0, 1.15 * (1 - np.exp(-(time - 10e-6) / tau)))
-    assert settle.settle_time(time, rising, 1.15, 0.05, 10e-6) == pytest.approx(
+    assert settle.settle_time_within(time, rising, 1.15, 0.0575, 10e-6) == pytest.approx(
         tau * np.log(20), rel=2e-3)
     falling = np.where(time < 10e-6, 3.0, 1.15 + 1.85 * np.exp(-(time - 10e-6) / tau))
-    assert settle.settle_time(time, falling, 1.15, 0.05, 10e-6) == pytest.approx(
+    assert settle.settle_time_within(time, falling, 1.15, 0.0575, 10e-6) == pytest.approx(
         tau * np.log(1.85 / 0.0575), rel=2e-3)
 
 
 def test_settle_refuses_a_record_that_ends_outside():
     time = np.linspace(0, 1e-3, 1001)
     with pytest.raises(MeasureError):
-        settle.settle_time(time, np.full_like(time, 3.0), 1.15, 0.05, 0)
+        settle.settle_time_within(time, np.full_like(time, 3.0), 1.15, 0.0575, 0)
 
 
 @pytest.mark.parametrize("order", [("pa_cm", "idd"), ("idd", "pa_cm")])
@@ -227,14 +227,14 @@ def _startup_table(late_fall):
 def test_startup_takes_the_slowest_signal():
     times = post_startup.settle_times(_startup_table(late_fall=200e-6))
     seconds, settled = times["pa_cm"]
-    assert settled and seconds == pytest.approx(190e-6, abs=1e-6)
-    assert times["idd"][0] == pytest.approx(20e-6 * np.log(20) - 10e-6, rel=0.02)
+    assert settled and seconds == pytest.approx(200e-6, abs=1e-6)
+    assert times["idd"][0] == pytest.approx(20e-6 * np.log(20), rel=0.02)
 
 
 def test_startup_in_a_wrong_state_is_unstarted():
     table = _startup_table(late_fall=2e-3)
     seconds, settled = post_startup.settle_times(table)["pa_cm"]
-    assert not settled and seconds == pytest.approx(990e-6)
+    assert not settled and seconds == pytest.approx(1e-3)
 
 
 def test_startup_without_reference_fails():
