@@ -1,0 +1,67 @@
+* settle.spice - recovery from an electrode-offset step with one settle pulse
+*==============================================================================
+* Settle bench: release from rest, then an offset step and its settle pulse
+*==============================================================================
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/opstart.spice
+.options method=gear
+
+* the offset steps the recording electrode's half-cell potential
+Xel    bath_rec vcm inp inn electrode_pair voff=0
+Vsig   bath_rec stepped 0
+Vstep  stepped  vcm     0
+
+Vsel   sel_s   0 {vddl}
+Rsel   sel_s   sel 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let supply = @vddl[dc]
+set vddl_param = "$&supply"
+
+* settle pulse of the sequencer, in frames of 50 us
+let pulse = 12*50u
+
+*------------------------------------------------------------------------------
+* Release from rest
+*------------------------------------------------------------------------------
+let rise = 10u
+let stop = rise + pulse + 200u
+alter @vset[pulse] = [ 0 $vddl_param $&rise 5n 5n $&pulse 1 ]
+save time v(settle) v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out) v(xch.xbp1.x) v(xch.xbp2.x) v(xch.xsf.gate) v(xch.xbp1.g) v(xch.xbp2.g) v(xch.xoa.gin)
+tran 0.1u $&stop 0 0.1u
+
+let clf1 = @c.xch.xbp1.xcl1.c1[capacitance] + @c.xch.xbp1.xcl2.c1[capacitance] + @c.xch.xbp1.xcl3.c1[capacitance]
+let clf2 = @c.xch.xbp2.xcl1.c1[capacitance] + @c.xch.xbp2.xcl2.c1[capacitance] + @c.xch.xbp2.xcl3.c1[capacitance]
+let clf1 = 0*time + clf1
+let clf2 = 0*time + clf2
+let bp1_lf = v(xch.bp1_out) - v(xch.xbp1.x)
+let bp2_lf = v(xch.bp2_out) - v(xch.xbp2.x)
+let sf_coupling = v(xch.xsf.gate) - v(xch.pa_out)
+let bp1_coupling = v(xch.xbp1.g) - v(xch.cs_out)
+let bp2_coupling = v(xch.xbp2.g) - v(xch.bp1_out)
+let oa_coupling = v(xch.xoa.gin) - v(xch.bp2_out)
+wrdata settle_release.dat v(settle) v(xch.bp1_out) v(xch.bp2_out) v(out) bp1_lf bp2_lf clf1 clf2 sf_coupling bp1_coupling bp2_coupling oa_coupling
+
+*------------------------------------------------------------------------------
+* Offset step under a 500 Hz probe
+*------------------------------------------------------------------------------
+* The request is taken at the next frame, so settle rises one frame after the
+* step.
+let step = 4m
+let step_end = step + 1u
+let rise = step + 50u
+let stop = rise + pulse + 12m
+alter @vsig[sin] = [ 0 200u 500 0 0 0 ]
+alter @vstep[pwl] = [ 0 0 $&step 0 $&step_end 10m ]
+alter @vset[pulse] = [ 0 $vddl_param $&rise 5n 5n $&pulse 1 ]
+save time v(settle) v(bath_rec) v(stepped) v(vcm) v(xch.bp1_out) v(xch.bp2_out) v(out)
+tran 5u $&stop 0 5u
+linearize
+let src = v(bath_rec) - v(stepped)
+let offset = v(stepped) - v(vcm)
+wrdata settle_step.dat v(settle) src offset v(xch.bp1_out) v(xch.bp2_out) v(out)
+.endc
+.end

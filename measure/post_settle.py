@@ -1,0 +1,139 @@
+# measure/post_settle.py - offset-step recovery and the steps left at release
+"""Figures of the settle bench from settle_release.dat and settle_step.dat in $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .sine import amplitude
+from .waves import MeasureError, column, emit, read_table, require_operating_point
+
+TONE = 500.0
+PERIOD = 1 / TONE
+WINDOW = PERIOD
+HOP = 0.25e-3
+TOLERANCE_DB = 1.0
+BEFORE_RELEASE = 1e-6
+AFTER_INJECTION = 5e-6
+AFTER_STAGES = 100e-6
+
+
+def edges(time, logic):
+    """(rise, fall) of the one pulse in a logic waveform, at half its high level."""
+    time = np.asarray(time, dtype=float)
+    logic = np.asarray(logic, dtype=float)
+    high = logic > 0.5 * logic.max()
+    if logic.max() <= 0 or high[0] or high[-1]:
+        raise MeasureError("no whole settle pulse in the record")
+    changes = np.nonzero(np.diff(high.astype(int)))[0]
+    if changes.size != 2:
+        raise MeasureError(f"{changes.size} settle edges, one pulse expected")
+    return float(time[changes[0] + 1]), float(time[changes[1] + 1])
+
+
+def step_time(time, offset):
+    """Instant at which the electrode offset passes half its final value."""
+    offset = np.asarray(offset, dtype=float)
+    final = offset[-1]
+    if abs(final) <= 0:
+        raise MeasureError("no electrode-offset step")
+    after = np.nonzero(np.abs(offset) > 0.5 * abs(final))[0]
+    return float(np.asarray(time)[after[0]])
+
+
+def gain(time, source, output, start, stop):
+    tone = amplitude(time, source, TONE, start, stop)
+    if tone <= 0:
+        raise MeasureError("no probe tone at the source")
+    return amplitude(time, output, TONE, start, stop) / tone
+
+
+def recovery(time, source, output, step, release):
+    """(gain before the step, recovery in s after release, recovered, window gains).
+
+    Each gain is fitted over one window of whole periods. The channel counts as recovered
+    at the end of the first window from which every later window is within 1 dB of the
+    gain before the step; a channel still outside at the end of the record has not
+    recovered, and its time is the whole record after release.
+    """
+    time = np.asarray(time, dtype=float)
+    start = step - 2 * WINDOW
+    if start < time[0]:
+        raise MeasureError("the record holds too little before the step")
+    before = gain(time, source, output, start, step)
+    ends = np.arange(release + WINDOW, time[-1] + 1e-12, HOP)
+    if ends.size < 2:
+        raise MeasureError("the record holds too little after release")
+    change = np.array([20 * math.log10(gain(time, source, output, end - WINDOW, end) / before)
+                       for end in ends])
+    outside = np.abs(change) > TOLERANCE_DB
+    if outside[-1]:
+        return before, float(time[-1] - release), False, ends, change
+    late = np.nonzero(outside)[0]
+    recovered_at = ends[0] if late.size == 0 else ends[late[-1] + 1]
+    return before, float(recovered_at - release), True, ends, change
+
+
+def release_steps(table):
+    """Steps at release, in volts, and the charge on each Miller input, in coulombs."""
+    time = column(table, "time")
+    _, fall = edges(time, column(table, "v(settle)"))
+    if fall + AFTER_STAGES > time[-1]:
+        raise MeasureError("the record ends too soon after release")
+
+    def step(name, after):
+        signal = column(table, name)
+        return float(np.interp(fall + after, time, signal) - np.interp(fall - BEFORE_RELEASE, time, signal))
+
+    steps = {
+        "bp1_step": step("v(xch.bp1_out)", AFTER_STAGES),
+        "bp2_step": step("v(xch.bp2_out)", AFTER_STAGES),
+        "column_step": step("v(out)", AFTER_STAGES),
+        "sf_coupling_step": step("sf_coupling", AFTER_INJECTION),
+        "bp1_coupling_step": step("bp1_coupling", AFTER_INJECTION),
+        "bp2_coupling_step": step("bp2_coupling", AFTER_INJECTION),
+        "oa_coupling_step": step("oa_coupling", AFTER_INJECTION),
+    }
+    charges = {
+        "bp1_charge": step("bp1_lf", AFTER_INJECTION) * float(column(table, "clf1")[0]),
+        "bp2_charge": step("bp2_lf", AFTER_INJECTION) * float(column(table, "clf2")[0]),
+    }
+    return steps, charges
+
+
+def main(folder):
+    require_operating_point(folder)
+    folder = Path(folder)
+
+    steps, charges = release_steps(read_table(folder / "settle_release.dat"))
+    for name, volts in steps.items():
+        emit(f"{name}_mv", volts * 1e3)
+    for name, coulombs in charges.items():
+        emit(f"{name}_fc", coulombs * 1e15)
+
+    table = read_table(folder / "settle_step.dat")
+    time = column(table, "time")
+    _, release = edges(time, column(table, "v(settle)"))
+    step = step_time(time, column(table, "offset"))
+    if step >= release:
+        raise MeasureError("the settle pulse ends before the offset step")
+    before, seconds, recovered, ends, change = recovery(
+        time, column(table, "src"), column(table, "v(out)"), step, release)
+    for stage in ("bp1", "bp2"):
+        output = column(table, f"v(xch.{stage}_out)")
+        residual = np.interp(release - BEFORE_RELEASE, time, output) - output[0]
+        emit(f"{stage}_residual_mv", float(residual) * 1e3)
+    emit("gain_before_db", 20 * math.log10(before))
+    emit("change_10ms_db", float(np.interp(release + 10e-3, ends, change)))
+    emit("recovered", 1.0 if recovered else 0.0)
+    emit("recovery_ms", seconds * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    except MeasureError as error:
+        sys.exit(f"post_settle: {error}")
