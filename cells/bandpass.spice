@@ -184,4 +184,14 @@ XSG g clampb vb vb sg13_hv_pmos w=0.5u l=0.5u ng=1
 XSX x clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
 XSY y clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
 
+*==============================================================================
+* Settle switches
+*==============================================================================
+* Each switch sits in the well of the pseudo-resistor beside it, so its
+* junctions rest at zero bias when off. y is clamped and released with x, so
+* the Miller output rests at its DC level at release and Clf stores no lag.
+XSG    g      clampb vb     vb  sg13_hv_pmos w=0.5u l=0.5u ng=1 $ coupling node to VB
+XSX    x      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Clf
+XSY    y      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Chf
+
 .ends bandpass
