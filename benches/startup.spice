@@ -22,11 +22,11 @@ let idd = -i(vdd)
 set idd_op = "$&idd"
 let level = v(xch.xpa.mid)
 set pa_cm_op = "$&level"
-let level = v(xch.xpa.cmsink)
+let level = v(xch.xpa.cmdrive)
 set pa_drive_op = "$&level"
 let level = v(xch.xoa.mid)
 set oa_cm_op = "$&level"
-let level = v(xch.xoa.sinkg)
+let level = v(xch.xoa.ediode)
 set oa_drive_op = "$&level"
 let level = v(xch.cs_out)
 set cs_out_op = "$&level"
@@ -46,7 +46,7 @@ let supply = @vdd[dc]
 set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
-let frames = 12
+let frames = 1
 let release = 10u + frames*50u
 let released = release + 5n
 alter @vdd[dc] = 0
@@ -54,18 +54,18 @@ alter @vddl[dc] = 0
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
 alter @vset[pwl] = [ 0 0 10u $vddl_param $&release $vddl_param $&released 0 ]
-save time i(vdd) v(inp) v(inn) v(xch.xpa.mid) v(xch.xpa.cmsink) v(xch.xoa.mid) v(xch.xoa.sinkg) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out)
+save time i(vdd) v(inp) v(inn) v(xch.xpa.mid) v(xch.xpa.cmdrive) v(xch.xoa.mid) v(xch.xoa.ediode) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out)
 tran 0.1u 1m 0 0.2u
 
 let idd = -i(vdd)
 let idd_ref = 0*time + $idd_op
 let pa_cm = v(xch.xpa.mid)
 let pa_cm_ref = 0*time + $pa_cm_op
-let pa_drive = v(xch.xpa.cmsink)
+let pa_drive = v(xch.xpa.cmdrive)
 let pa_drive_ref = 0*time + $pa_drive_op
 let oa_cm = v(xch.xoa.mid)
 let oa_cm_ref = 0*time + $oa_cm_op
-let oa_drive = v(xch.xoa.sinkg)
+let oa_drive = v(xch.xoa.ediode)
 let oa_drive_ref = 0*time + $oa_drive_op
 let cs_out = v(xch.cs_out)
 let cs_out_ref = 0*time + $cs_out_op

@@ -180,18 +180,17 @@ XCL2   out    x      cap_cmim w=36.51u l=36.51u
 XCL3   out    x      cap_cmim w=36.51u l=36.51u
 XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf 2 pF, fH near 12 kHz
 
-XSG g clampb vb vb sg13_hv_pmos w=0.5u l=0.5u ng=1
-XSX x clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
-XSY y clampb vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1
-
 *==============================================================================
 * Settle switches
 *==============================================================================
 * Each switch sits in the well of the pseudo-resistor beside it, so its
 * junctions rest at zero bias when off. y is clamped and released with x, so
 * the Miller output rests at its DC level at release and Clf stores no lag.
+* XSO shorts RK, so both load halves are diodes and the output sits at the
+* diode level within a microsecond instead of charging Clf through RK.
 XSG    g      clampb vb     vb  sg13_hv_pmos w=0.5u l=0.5u ng=1 $ coupling node to VB
 XSX    x      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Clf
 XSY    y      clampb vin    vin sg13_hv_pmos w=0.5u l=0.5u ng=1 $ resets Chf
+XSO    out    clampb nd     vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 $ output to its rest level
 
 .ends bandpass

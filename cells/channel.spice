@@ -5,7 +5,7 @@
 .subckt channel inp inn vcm out sel settle vdd vddl vss ipre isf ics ilf ihf ifiltr iout
 
 * signal chain
-XPA   inp     inn     pa_out  vdd vss ipre                 preamp
+XPA   inp     inn     pa_out  clampb vdd vss ipre          preamp
 XSF   pa_out  cs_out  clampb vdd vss isf ics               sfcs
 XBP1  cs_out  bp1_out clampb vdd vss ilf ihf ifiltr        bandpass
 XBP2  bp1_out bp2_out clampb vdd vss ilf ihf ifiltr        bandpass
@@ -19,11 +19,10 @@ XSD   settle  clamp   clampb vdd vddl vss                  settledrv
 XCinp inp     vcm     cparasitic c=0.8p
 XCinn inn     vcm     cparasitic c=0.8p
 
-* nets between blocks, estimated from their lengths
+* nets between blocks, estimated from their lengths; the band-pass outputs
+* come with the drawn stage's extraction
 XCpa  pa_out  vss     cparasitic c=40f
 XCcs  cs_out  vss     cparasitic c=40f
-XCbp1 bp1_out vss     cparasitic c=40f
-XCbp2 bp2_out vss     cparasitic c=40f
 XCoa  oa_out  vss     cparasitic c=30f
 
 * this channel's stretch of the column line
