@@ -78,7 +78,7 @@ XRcmo   scmo  vss   vss   rhigh w=1u  l=176.5u b=0              $ 250k
 * drains' common-mode impedance near zero in band, where tail and mirror noise
 * would otherwise reach the single-ended output, and leaves the loop one-pole
 * near its crossing.
-XRz     cmdrive cz  vss   rhigh w=1u  l=141.2u b=0              $ Rz 200k
-XCi     cz    vss   cap_cmim w=115.5u l=115.5u                    $ Ci 20 pF, zero near 40 kHz
+XRz     cmdrive cz  vss   rhigh w=1u  l=201.7u b=0              $ Rz 286k
+XCi     cz    vss   cap_cmim w=96.6u l=96.6u                      $ Ci 14 pF, zero near 40 kHz
 
 .ends preamp
