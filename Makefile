@@ -7,7 +7,7 @@ CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv pytest signoff test bench lock clean layout plot
+.PHONY: all venv pytest signoff test bench clean layout plot crossings
 
 all: test
 
@@ -28,6 +28,19 @@ layout:
 
 plot: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/bandpass.gds -rd output=doc/bandpass_layout.png
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; every result, failures too, lands in build/crossings
+CROSSINGS        := ss_hivdd_cold,ff_lovdd_hot,ss_fastpass,ff_slowpass
+CROSSING_BENCHES := power bpswing tuning stability noise psrr startup settle gain
+
+crossings: venv layout
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    grep -E "^$$bench |^row " build/crossings/$$bench.log; \
+	done; exit $$status
 
 # one bench at one corner while designing
 bench: venv
