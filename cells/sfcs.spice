@@ -1,46 +1,54 @@
 *==============================================================================
-* sfcs.spice - coupled PMOS follower and degenerated common-source stage
+* sfcs.spice - coupled, degenerated NMOS common-source stage, folded
 *==============================================================================
 
 .subckt sfcs in out vdd vss isf ics
 
 *------------------------------------------------------------------------------
-* Follower bias from isf
+* Bias pins
 *------------------------------------------------------------------------------
+* The CS input sits one NMOS Vgs above vss, too low for a PMOS follower in
+* front of it, so isf only ends in its diode.
 XMsfd   isf   isf   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 uA diode
-XMsfm   pbias isf   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 1:1, 2 uA
-XMpdio  pbias pbias vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ PMOS unit 2 uA
-XMsfsrc gate2 pbias vdd   vdd sg13_hv_pmos w=40u  l=10u ng=4    $ 2 units, 4 uA
 
-*------------------------------------------------------------------------------
-* Replica that sets VB
-*------------------------------------------------------------------------------
-* One CS unit on top of one follower unit at a fifth of the CS current, so VB
-* is the follower gate level at which the CS carries 5x ics.
+* The replica is one CS unit over 5x RS2, so VB is the gate level at which the
+* CS carries 5x ics.
 XMcsd   ics   ics   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 uA diode
-XMcsm   vb    ics   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 1:1, 2 uA
-XRS2r   vdd   srep  vss   rhigh w=1.6u l=108u  b=0              $ 5x RS2, width scaled
-XMcsr   grep  grep  srep  srep sg13_hv_pmos w=40u l=1u  ng=4    $ one CS unit, 2 uA
-XMsfr   vb    vb    grep  grep sg13_hv_pmos w=20u l=2u  ng=2    $ one follower unit, 2 uA
+XMcsm   pcs   ics   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 1:1, 2 uA
+XMpcd   pcs   pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ PMOS unit 2 uA
+XMpcr   vcas  pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ 1:1 into the replica
+XMcasr  vcas  vcas  vb    vss sg13_hv_nmos w=20u  l=2u  ng=2    $ one cascode unit, 2 uA
+XMrep   vb    vb    srep  vss sg13_hv_nmos w=20u  l=1u  ng=2    $ one CS unit, 2 uA
+XRS2r   srep  vss   vss   rhigh w=1.6u l=65u   b=0              $ 5x RS2, width scaled
 
 *------------------------------------------------------------------------------
-* Coupling and follower
+* Coupling
 *------------------------------------------------------------------------------
 * The plate with the model's series resistor faces the driven side. On the
 * coupling node that 55 mohm leaves a pivot of a few 1e-14 S after
 * cancellation, and the operating point fails (singular matrix).
 XCc     in    gate  cap_cmim w=51.5u l=51.5u                      $ Cc 4 pF
 * Both pseudo-resistor devices sit in one n-well tied to VB. A well on the
-* gate node would feed its substrate leakage into the coupling node.
-XMpr1   vb    prm   prm   vb   sg13_hv_pmos w=2u  l=0.5u ng=1   $ 0.7T at tt, 9G at ff_hot
-XMpr2   gate  prm   prm   vb   sg13_hv_pmos w=2u  l=0.5u ng=1   $ 0.7T at tt, 9G at ff_hot
-XMsf    vss   gate  gate2 gate2 sg13_hv_pmos w=40u l=2u ng=4    $ 2 follower units, 4 uA, own well
+* gate node would feed its substrate leakage into the coupling node. The two
+* diodes are antiparallel, so a coupling node far from VB, as the simulator's
+* gmin stepping leaves it at cold corners, is pulled back along a diode curve.
+XMpr1   vb    gate  gate  vb   sg13_hv_pmos w=1u  l=2u   ng=1   $ on for gate below VB
+XMpr2   gate  vb    vb    vb   sg13_hv_pmos w=1u  l=2u   ng=1   $ on for gate above VB
 
 *------------------------------------------------------------------------------
 * Common-source leg
 *------------------------------------------------------------------------------
-XRS2    vdd   scs   vss   rhigh w=8u  l=108u  b=0               $ RS2 18.4k, 4x 1/gm
-XMcs    out   gate2 scs   scs  sg13_hv_pmos w=200u l=1u ng=20   $ 5 CS units, 10 uA, own well
-XRL2    out   vss   vss   rhigh w=2u  l=321u  b=0               $ RL2 223k, stage gain 9.5
+* The NMOS takes its input and its source from vss, and the PMOS mirror hands
+* its current to RL2 on vss, so the output carries no supply ripple. The
+* cascode keeps the mirror diode, which follows vdd, off the CS drain, whose
+* overlap capacitance would otherwise put the ripple on the coupling node.
+XRS2    scs   vss   vss   rhigh w=8u  l=65u   b=0               $ RS2 11k, 4x 1/gm with body effect
+XMcs    cd    gate  scs   vss sg13_hv_nmos w=100u l=1u ng=10    $ 5 CS units, 10 uA, weak inversion
+XMcas   fold  vcas  cd    vss sg13_hv_nmos w=100u l=2u ng=10    $ 5 cascode units
+XMfd    fold  fold  sfd   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror diode
+XRfd    vdd   sfd   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
+XMfo    out   fold  sfo   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror output, 1:1
+XRfo    vdd   sfo   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
+XRL2    out   vss   vss   rhigh w=2u  l=261u  b=0               $ RL2 181k, stage gain 9.5
 
 .ends sfcs
