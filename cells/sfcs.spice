@@ -7,9 +7,12 @@
 *------------------------------------------------------------------------------
 * Bias pins
 *------------------------------------------------------------------------------
-* The CS input sits one NMOS Vgs above vss, too low for a PMOS follower in
-* front of it, so isf only ends in its diode.
-XMsfd   isf   isf   vss   vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 uA diode
+* isf sinks part of the CS current at the output, so RL2 can be large enough
+* for a degeneration loop gain near 6 and the output still sits near 1.9 V.
+XMsfd   isf   isf   ssfd  vss sg13_hv_nmos w=20u  l=10u ng=2    $ 2 uA diode
+XRsfd   ssfd  vss   vss   rhigh w=1u  l=73u   b=0               $ 100k, 0.2 V
+XMsnk   out   isf   ssnk  vss sg13_hv_nmos w=40u  l=10u ng=4    $ 1:2, 4 uA from the output
+XRsnk   ssnk  vss   vss   rhigh w=2u  l=73u   b=0               $ 50k, 0.2 V
 
 * The replica is one CS unit over 5x RS2, so VB is the gate level at which the
 * CS carries 5x ics.
@@ -19,7 +22,7 @@ XMpcd   pcs   pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ PMOS unit 2 uA
 XMpcr   vcas  pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ 1:1 into the replica
 XMcasr  vcas  vcas  vb    vss sg13_hv_nmos w=20u  l=2u  ng=2    $ one cascode unit, 2 uA
 XMrep   vb    vb    srep  vss sg13_hv_nmos w=20u  l=1u  ng=2    $ one CS unit, 2 uA
-XRS2r   srep  vss   vss   rhigh w=1.6u l=65u   b=0              $ 5x RS2, width scaled
+XRS2r   srep  vss   vss   rhigh w=1.6u l=117u  b=0              $ 5x RS2, width scaled
 
 *------------------------------------------------------------------------------
 * Coupling
@@ -42,13 +45,13 @@ XMpr2   gate  vb    vb    vb   sg13_hv_pmos w=1u  l=2u   ng=1   $ on for gate ab
 * its current to RL2 on vss, so the output carries no supply ripple. The
 * cascode keeps the mirror diode, which follows vdd, off the CS drain, whose
 * overlap capacitance would otherwise put the ripple on the coupling node.
-XRS2    scs   vss   vss   rhigh w=8u  l=65u   b=0               $ RS2 11k, 4x 1/gm with body effect
+XRS2    scs   vss   vss   rhigh w=8u  l=117u  b=0               $ RS2 20k, 6x 1/gm with body effect
 XMcs    cd    gate  scs   vss sg13_hv_nmos w=100u l=1u ng=10    $ 5 CS units, 10 uA, weak inversion
 XMcas   fold  vcas  cd    vss sg13_hv_nmos w=100u l=2u ng=10    $ 5 cascode units
 XMfd    fold  fold  sfd   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror diode
 XRfd    vdd   sfd   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
 XMfo    out   fold  sfo   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror output, 1:1
 XRfo    vdd   sfo   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
-XRL2    out   vss   vss   rhigh w=2u  l=261u  b=0               $ RL2 181k, stage gain 9.5
+XRL2    out   vss   vss   rhigh w=2u  l=418u  b=0               $ RL2 290k, stage gain 9.5
 
 .ends sfcs
