@@ -6,7 +6,7 @@
 
 * signal chain
 XPA   inp     inn     pa_out  clampb vdd vss ipre          preamp
-XSF   pa_out  cs_out  clampb vdd vss isf ics               sfcs
+XSF   pa_out  cs_out  clamp  vdd vss isf ics               sfcs
 XBP1  cs_out  bp1_out clampb vdd vss ilf ihf ifiltr        bandpass
 XBP2  bp1_out bp2_out clampb vdd vss ilf ihf ifiltr        bandpass
 XOA   bp2_out oa_out  clamp vdd vss iout                   outamp
