@@ -11,7 +11,12 @@ Rsrc   src     in      10k
 Xilf   ilf     vdd     ibias idc={iband}
 Xihf   ihf     vdd     ibias idc={iband}
 Xifil  ifiltr  vdd     ibias idc=2u
-XBP    in out vdd vdd 0 ilf ihf ifiltr bandpass
+XBP    in out clampb vdd 0 ilf ihf ifiltr bandpass
+
+* settle switches off in DC analyses, on through a transient's own operating
+* point and released at 10 us, as the channel's settle driver would
+Vclamp clampb_s 0      dc {vdd} pwl(0 0 10u 0 10.005u {vdd})
+Rclamp clampb_s clampb 1k
 
 * next stage's coupling capacitor and the wire
 XCn    nxt     out     cap_cmim w=51.5u l=51.5u

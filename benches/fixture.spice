@@ -21,8 +21,10 @@ Vddb   vddb    0       {vdd}
 Vbath  vcm_s   0       1.3
 Rbath  vcm_s   vcm     100
 
-* settle released; benches that pulse it set its pwl with 5 ns edges
-Vset   settle_s 0      0
+* Settle is released in every DC analysis and held through a transient's own
+* operating point, so the coupling nodes start on their switches, then released
+* with a 5 ns edge. Benches that pulse it set their own pwl.
+Vset   settle_s 0      dc 0 pwl(0 {vddl} 10u {vddl} 10.005u 0)
 Rset   settle_s settle 1k
 
 * bench currents: V/R of a kit rhigh where gain rides on them

@@ -5,7 +5,7 @@
 .subckt channel inp inn vcm out sel settle vdd vddl vss ipre isf ics ilf ihf ifiltr iout
 
 * signal chain
-XPA   inp     inn     pa_out  clampb vdd vss ipre          preamp
+XPA   inp     inn     pa_out  vdd vss ipre                 preamp
 XSF   pa_out  cs_out  clamp  vdd vss isf ics               sfcs
 XBP1  cs_out  bp1_out clampb vdd vss ilf ihf ifiltr        bandpass
 XBP2  bp1_out bp2_out clampb vdd vss ilf ihf ifiltr        bandpass

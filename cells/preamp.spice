@@ -2,7 +2,7 @@
 * preamp.spice - degenerated PMOS preamplifier, common-mode loop
 *==============================================================================
 
-.subckt preamp inp inn out clampb vdd vss ipre
+.subckt preamp inp inn out vdd vss ipre
 
 *------------------------------------------------------------------------------
 * Bias from ipre
@@ -18,16 +18,6 @@ XMpdio  pbias pbias spdio vdd sg13_hv_pmos w=20u  l=10u ng=2    $ mirror unit
 XRpdio  vdd   spdio vss   rhigh w=2u  l=144.1u b=0              $ 100k
 XMtail  tail  pbias stail vdd sg13_hv_pmos w=400u l=10u ng=40   $ 20 units, 40 uA
 XRtail  vdd   stail vss   rhigh w=20u l=73.4u  b=0              $ 100k / 20
-
-*------------------------------------------------------------------------------
-* Settle switch across the inputs
-*------------------------------------------------------------------------------
-* The pair's gate charge at power-up lands on each electrode's double layer,
-* 160 pF on the recording side against 1.6 nF on the reference, and left a
-* 40 mV differential kick that decays with Rct Cdl. Shorting the inputs while
-* settling makes that kick common. The well sits on inn, so when off the
-* junctions see only the electrode offset.
-XMset   inp   clampb inn  inn  sg13_hv_pmos w=2u  l=0.5u ng=1     $ Ron near 25k, 4 us on Cdl
 
 *------------------------------------------------------------------------------
 * Input pair and load
