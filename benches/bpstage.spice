@@ -13,8 +13,9 @@ Xihf   ihf     vdd     ibias idc={iband}
 Xifil  ifiltr  vdd     ibias idc=2u
 XBP    in out clampb vdd 0 ilf ihf ifiltr bandpass
 
-* settle switches off in DC analyses, on through a transient's own operating
-* point and released at 10 us, as the channel's settle driver would
+* settle switches off in DC analyses and a transient's operating point, then
+* one 10 us settle pulse at the start of a transient, as the channel's driver
+* gives it
 Vclamp clampb_s 0      dc {vdd} pwl(0 0 10u 0 10.005u {vdd})
 Rclamp clampb_s clampb 1k
 

@@ -5,6 +5,7 @@
 .param amp=0.52
 .param iband=1u
 .include $ROOT/benches/bpstage.spice
+.options klu
 .options method=gear
 
 .control

@@ -21,9 +21,11 @@ Vddb   vddb    0       {vdd}
 Vbath  vcm_s   0       1.3
 Rbath  vcm_s   vcm     100
 
-* Settle is released in every DC analysis and held through a transient's own
-* operating point, so the coupling nodes start on their switches, then released
-* with a 5 ns edge. Benches that pulse it set their own pwl.
+* Settle is released in every DC analysis, a transient's own operating point
+* included (ngspice takes the dc value there). Each transient then starts with
+* one settle pulse of 10 us, which puts every coupling node on its bias before
+* the record, and releases it with a 5 ns edge. Benches that pulse it set their
+* own pwl.
 Vset   settle_s 0      dc 0 pwl(0 {vddl} 10u {vddl} 10.005u 0)
 Rset   settle_s settle 1k
 

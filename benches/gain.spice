@@ -3,6 +3,7 @@
 * Gain bench: three tones, fitted over whole periods after 0.3 s
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 

@@ -3,6 +3,7 @@
 * Mismatch bench: 500 Hz gain by transient, lower cut-off by AC sweep
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 

@@ -3,6 +3,7 @@
 * Offset bench: gain at voff against gain at zero, each from its own op
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 .param voff=0

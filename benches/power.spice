@@ -3,6 +3,7 @@
 * Power bench: supply currents averaged over an idle transient
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0

@@ -3,6 +3,7 @@
 * Power-up bench: no operating point, supplies from 0 V, electrode offset
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .options method=gear
 .param vtest=0.01
 

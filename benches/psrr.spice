@@ -3,6 +3,7 @@
 * PSRR bench: ripple tones on vdd beside signal tones through the electrode
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 

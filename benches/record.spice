@@ -3,6 +3,7 @@
 * Record bench: 65 slots at 20 kS/s, a neighbour in the other 64
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 

@@ -3,6 +3,7 @@
 * Settle bench: release from rest, then an offset step and its settle pulse
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 
@@ -14,6 +15,10 @@ Vstep  stepped  vcm     0
 Vsel   sel_s   0 {vddl}
 Rsel   sel_s   sel 1k
 
+* three Clf units of the stage, read for the charge on x
+Cclf   clf_ref 0       cmim_core l=36.51 w=36.51 scale=3
+Rclf   clf_ref 0       1k
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -21,20 +26,15 @@ set wr_vecnames
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
 
-* settle pulse of the sequencer, in frames of 50 us
-let pulse = 12*50u
-
 *------------------------------------------------------------------------------
 * Release from rest
 *------------------------------------------------------------------------------
-let rise = 10u
-let stop = rise + pulse + 200u
-alter @vset[pulse] = [ 0 $vddl_param $&rise 5n 5n $&pulse 1 ]
+* The fixture holds settle through the operating point and releases it at 10 us.
 save time v(settle) v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out) v(xch.xbp1.x) v(xch.xbp2.x) v(xch.xsf.gate) v(xch.xbp1.g) v(xch.xbp2.g) v(xch.xoa.gin)
-tran 0.1u $&stop 0 0.1u
+tran 0.1u 210u 0 0.1u
 
-let clf1 = @c.xch.xbp1.xcl1.c1[capacitance] + @c.xch.xbp1.xcl2.c1[capacitance] + @c.xch.xbp1.xcl3.c1[capacitance]
-let clf2 = @c.xch.xbp2.xcl1.c1[capacitance] + @c.xch.xbp2.xcl2.c1[capacitance] + @c.xch.xbp2.xcl3.c1[capacitance]
+let clf1 = @cclf[capacitance]
+let clf2 = @cclf[capacitance]
 let clf1 = 0*time + clf1
 let clf2 = 0*time + clf2
 let bp1_lf = v(xch.bp1_out) - v(xch.xbp1.x)
@@ -48,17 +48,15 @@ wrdata settle_release.dat v(settle) v(xch.bp1_out) v(xch.bp2_out) v(out) bp1_lf 
 *------------------------------------------------------------------------------
 * Offset step under a 500 Hz probe
 *------------------------------------------------------------------------------
-* The request is taken at the next frame, so settle rises one frame after the
-* step.
-let step = 4m
-let step_end = step + 1u
-let rise = step + 50u
-let stop = rise + pulse + 12m
+* The step comes at 4 ms. The request is taken at the next frame, so settle
+* rises one frame later and is held for the sequencer's pulse of twelve frames.
+* The times are typed out, because ngspice rounds a computed time to six digits
+* and a 5 ns edge at 4 ms would vanish.
 alter @vsig[sin] = [ 0 200u 500 0 0 0 ]
-alter @vstep[pwl] = [ 0 0 $&step 0 $&step_end 10m ]
-alter @vset[pulse] = [ 0 $vddl_param $&rise 5n 5n $&pulse 1 ]
+alter @vstep[pwl] = [ 0 0 4m 0 4.001m 10m ]
+alter @vset[pwl] = [ 0 $vddl_param 10u $vddl_param 10.005u 0 4.05m 0 4.050005m $vddl_param 4.65m $vddl_param 4.650005m 0 ]
 save time v(settle) v(bath_rec) v(stepped) v(vcm) v(xch.bp1_out) v(xch.bp2_out) v(out)
-tran 5u $&stop 0 5u
+tran 5u 16.65m 0 5u
 linearize
 let src = v(bath_rec) - v(stepped)
 let offset = v(stepped) - v(vcm)

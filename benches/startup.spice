@@ -3,6 +3,7 @@
 * Start-up bench: ramp from 0 V, judged against the operating point
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0

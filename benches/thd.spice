@@ -3,6 +3,7 @@
 * THD bench: 10 periods after 10 ms of settling, harmonics 2 to 5
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 .options method=gear
 

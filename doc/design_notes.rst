@@ -103,6 +103,73 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     output (4.1% THD at 1 Vpp), and doubling Rlf instead left two of thirty seeds without an
     operating point.
 
+1.14 Band-pass distortion at 1 Vpp (band-pass, ss_hot and ss_cold)
+    The stage gave 1.31% THD at ss_hot. In a scratch copy of the bpswing deck the follower
+    output vin carried 0.2% while y, behind Rhf, carried 1.3%, so the distortion came from Rhf
+    itself: at 1 kHz about a sixth of vin falls across Rhf, and a triode device's resistance
+    moves with its own drop against its overdrive. At ss_hot the gate sinks were also in triode
+    at the vin trough (margin -82 mV), and the y-side input device sat 50 mV into triode at the
+    vin peak at tt. One Chf unit instead of two halves the drop across Rhf, the pair's body on
+    vss lifts its Vgs near 0.9 V, and gate sinks of 20/5 um (diodes scaled the same way) keep
+    0.18 V of margin. The first try at wider sinks widened the sinks alone, which mirrored
+    eight times the band current; the diodes must scale with them. The stage then gave 0.31 to
+    0.45% at the five corners, and the output amplifier's load was cut from 697 to 471 um to
+    bring the channel back to 60.5 dB at tt.
+
+1.15 Settle switches listed twice (band-pass, LVS)
+    Two branches added the same three switches to the stage in different places, and the
+    merge kept both copies. LVS reported the switches at twice their width in the schematic.
+    The bare copy was removed.
+
+1.16 Slow band-pass outputs while clamped (channel, tt and ss_cold)
+    With x and y on vin the Miller amplifier is open loop, and its output charged Clf and the
+    next coupling capacitor through RK/2, 65 to 130 us. Release had to wait ten frames. XSO
+    now shorts RK while settling, so both load halves are diodes and the output sits at its
+    rest level within a microsecond.
+
+1.17 Electrode kick at power-up (channel, tt)
+    Starting the start-up bench from an operating point with both supplies at 0 V, instead of
+    from uic, showed the input pair's gate charge kicking the recording electrode by 41 mV,
+    which decays with Rct Cdl (0.16 s) and holds the preamplifier's common-mode drive 5% off.
+    A settle switch across the inputs made the kick common (0.005 mV differential) and let the
+    loop settle in 36 us, but it also stored the electrode's half-cell offset on Cdl through
+    Rsol in microseconds, so after every settle pulse the offset came back over 0.16 s and
+    moved the preamplifier output by 0.3 V. The switch was removed and the startup row stays
+    pending (section 3).
+
+1.18 Preamplifier common-mode slew at power-up (channel, tt)
+    After the ramp the preamplifier's drains swung from 2.7 V to 0.7 V and back, because the
+    error amplifier slews Ci of 20 pF from 0 V, and its output was still 3.7 mV off when settle
+    released at 60 us, which the SFCS coupling node stored as 32 mV at the CS output. Ci of
+    14 pF with Rz of 286 kohm (same zero) settles within 0.1 mV by 50 us and keeps 50 to 54 deg
+    of phase margin. 10 pF with 400 kohm settled faster but left 41 to 45 deg.
+
+1.19 CS stage referred to vdd (SFCS, tt)
+    The PMOS CS took its source from vdd and its input from the vss-referred PA output, so
+    supply ripple reached the column at 29 dB referred to the input. The CS is now an NMOS
+    device with RS2 on vss, folded through a cascoded, degenerated PMOS mirror onto RL2 on
+    vss. The PMOS follower in front of it could not drive a gate that sits 0.85 V above vss
+    and was dropped. With the PMOS-era sizes body effect cut the stage's gain to 7.2, so RS2
+    and RL2 were sized for RL2/(n RS2 + 1/gm). The mirror diode follows vdd and the CS drain's
+    overlap put 0.8% of the ripple on the coupling node until the cascode went in. A
+    degeneration loop gain of 3.3 left 0.33% HD2, so isf now sinks 4 uA from the output and
+    RL2 and RS2 are larger, for a loop gain near 6.
+
+1.20 Operating point at ff_cold, found (channel)
+    Direct Newton fails at ff_cold, and gmin stepping then parks each band-pass coupling node,
+    whose series pseudo-resistor conducts less than the last 1 pS of gmin, far below VB. The
+    saturated pseudo-resistor gives the final Newton step no slope back, and the singular
+    matrix on the RK chain follows from that. Nodesets act only in the first Newton phase and
+    did not help. Every transient now holds settle through its own operating point, so every
+    coupling node sits on its switch, and releases it at 10 us; DC analyses (.op, .ac,
+    .noise) keep settle released. The SFCS coupling node also got two antiparallel diodes.
+
+1.21 Layout slips caught by LVS and DRC (band-pass)
+    The first drawing gave each finger the height w/units instead of w/ng. Lone via pads on
+    Metal3 and Metal4 were below minimum area. Magic draws a p-well only around diffusion, so
+    inside an isolation box two devices more than about 1.1 um apart became two p-well nets;
+    the gap in a row is kept at 1.0 um and every row has its own tap.
+
 2 Simulation checks
 -------------------
 

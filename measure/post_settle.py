@@ -22,16 +22,36 @@ AFTER_STAGES = 100e-6
 
 
 def edges(time, logic):
-    """(rise, fall) of the one pulse in a logic waveform, at half its high level."""
+    """(rises, falls) of a logic waveform, at half its high level.
+
+    The record may start high, as settle is held through the operating point, but must
+    end low.
+    """
     time = np.asarray(time, dtype=float)
     logic = np.asarray(logic, dtype=float)
+    if logic.max() <= 0:
+        raise MeasureError("settle is never asserted in the record")
     high = logic > 0.5 * logic.max()
-    if logic.max() <= 0 or high[0] or high[-1]:
-        raise MeasureError("no whole settle pulse in the record")
+    if high[-1]:
+        raise MeasureError("settle is still asserted at the end of the record")
     changes = np.nonzero(np.diff(high.astype(int)))[0]
-    if changes.size != 2:
-        raise MeasureError(f"{changes.size} settle edges, one pulse expected")
-    return float(time[changes[0] + 1]), float(time[changes[1] + 1])
+    rises = [float(time[index + 1]) for index in changes if not high[index]]
+    falls = [float(time[index + 1]) for index in changes if high[index]]
+    return rises, falls
+
+
+def last_release(time, logic):
+    """Instant of the last release of settle."""
+    _, falls = edges(time, logic)
+    return falls[-1]
+
+
+def last_pulse(time, logic):
+    """(rise, fall) of the last whole settle pulse in the record."""
+    rises, falls = edges(time, logic)
+    if not rises or rises[-1] > falls[-1]:
+        raise MeasureError("no whole settle pulse in the record")
+    return rises[-1], falls[-1]
 
 
 def step_time(time, offset):
@@ -80,7 +100,7 @@ def recovery(time, source, output, step, release):
 def release_steps(table):
     """Steps at release, in volts, and the charge on each Miller input, in coulombs."""
     time = column(table, "time")
-    _, fall = edges(time, column(table, "v(settle)"))
+    fall = last_release(time, column(table, "v(settle)"))
     if fall + AFTER_STAGES > time[-1]:
         raise MeasureError("the record ends too soon after release")
 
@@ -116,10 +136,10 @@ def main(folder):
 
     table = read_table(folder / "settle_step.dat")
     time = column(table, "time")
-    _, release = edges(time, column(table, "v(settle)"))
+    rise, release = last_pulse(time, column(table, "v(settle)"))
     step = step_time(time, column(table, "offset"))
-    if step >= release:
-        raise MeasureError("the settle pulse ends before the offset step")
+    if step >= rise:
+        raise MeasureError("the settle pulse starts before the offset step")
     before, seconds, recovered, ends, change = recovery(
         time, column(table, "src"), column(table, "v(out)"), step, release)
     for stage in ("bp1", "bp2"):

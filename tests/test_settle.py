@@ -76,19 +76,29 @@ def _pulse(time, rise, fall, high=1.2):
 
 def test_pulse_edges():
     time = np.linspace(0, 1e-3, 10001)
-    rise, fall = post_settle.edges(time, _pulse(time, 0.2e-3, 0.8e-3))
+    held = _pulse(time, 0.0, 0.01e-3) + _pulse(time, 0.2e-3, 0.8e-3)
+    assert post_settle.last_release(time, held) == pytest.approx(0.8e-3, abs=2e-7)
+    rise, fall = post_settle.last_pulse(time, held)
     assert rise == pytest.approx(0.2e-3, abs=2e-7)
     assert fall == pytest.approx(0.8e-3, abs=2e-7)
+    rises, falls = post_settle.edges(time, held)
+    assert len(rises) == 1 and len(falls) == 2
 
 
-@pytest.mark.parametrize("logic", ["none", "two", "held"])
-def test_pulse_edges_refuse_anything_but_one_pulse(logic):
+@pytest.mark.parametrize("logic", ["none", "held", "release_only"])
+def test_pulse_edges_refuse_a_record_without_a_pulse(logic):
     time = np.linspace(0, 1e-3, 10001)
     waves_by_case = {"none": np.zeros_like(time),
-                     "two": _pulse(time, 0.1e-3, 0.2e-3) + _pulse(time, 0.5e-3, 0.6e-3),
-                     "held": _pulse(time, 0.5e-3, 2e-3)}
+                     "held": _pulse(time, 0.5e-3, 2e-3),
+                     "release_only": _pulse(time, 0.0, 0.1e-3)}
     with pytest.raises(MeasureError):
-        post_settle.edges(time, waves_by_case[logic])
+        post_settle.last_pulse(time, waves_by_case[logic])
+
+
+def test_release_needs_settle_low_at_the_end():
+    time = np.linspace(0, 1e-3, 10001)
+    with pytest.raises(MeasureError):
+        post_settle.last_release(time, _pulse(time, 0.5e-3, 2e-3))
 
 
 def _recovering_channel(tau, gain_after=1000.0, stop=20e-3):
@@ -149,7 +159,7 @@ def _release_table(q_x1=-2e-15, bp1=-1.7e-3, column=-11e-3, oa=0.4e-3):
     time = np.linspace(0, 1e-3, 10001)
     after = time >= 0.61e-3
     clf = 6e-12
-    table = {"time": time, "v(settle)": _pulse(time, 10e-6, 0.61e-3),
+    table = {"time": time, "v(settle)": _pulse(time, 0.0, 0.61e-3),
              "v(xch.bp1_out)": 2.5 + bp1 * after, "v(xch.bp2_out)": 2.5 + 0.0 * time,
              "v(out)": 1.8 + column * after,
              "bp1_lf": -0.03 + (q_x1 / clf) * after, "bp2_lf": -0.03 + 0.0 * time,
