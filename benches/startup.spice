@@ -47,7 +47,7 @@ let supply = @vdd[dc]
 set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
-let frames = 1
+let frames = 12
 let release = 10u + frames*50u
 let released = release + 5n
 alter @vdd[dc] = 0
