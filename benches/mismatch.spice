@@ -3,7 +3,8 @@
 * Mismatch bench: 500 Hz gain by transient, lower cut-off by AC sweep
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options klu
+
+* Sparse, not KLU: two of thirty samples found no operating point with KLU.
 .include $ROOT/benches/opstart.spice
 .options method=gear
 
@@ -17,6 +18,8 @@ Rsel   sel_s   sel 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* no settle pulse: its 5 ns release stalled the timestep of one sample
+alter @vset[pwl] = [ 0 0 1 0 ]
 save v(bath_rec) v(vcm) v(inp) v(inn) v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(xch.oa_out) v(out)
 tran 5u 20m 0 10u
 linearize

@@ -3,6 +3,7 @@
 * Stability bench: voltage and current injection at each loop's probe
 *==============================================================================
 .include $ROOT/benches/fixture.spice
+.options klu
 .include $ROOT/benches/opstart.spice
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0
