@@ -3,7 +3,6 @@
 * Offset tolerance bench: 500 Hz gain at each offset of a fixed grid
 *==============================================================================
 .include $ROOT/benches/fixture.spice
-.options klu
 .include $ROOT/benches/opstart.spice
 .param vtest=0
 

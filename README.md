@@ -13,50 +13,36 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
  inp  ------>  |  PA  |---||---| SFCS |---||---| BP1  |---||---| BP2  |---||---|  OA  |-->| CSW  |--> out
  inn  ------>  +------+        +------+        +------+        +------+        +------+   +------+  5 pF
  vcm             ipre          isf ics       ilf ihf ifiltr (shared)           iout       sel (vddl)
+                                  |               |               |               |
+ settle (vddl) --> SD --clamp/clampb--------------+---------------+---------------+
 ```
 
 | block | file | circuit |
 |---|---|---|
 | PA | `cells/preamp.spice` | rhigh-degenerated PMOS pair, rhigh load with no DC, common-mode loop at 1.15 V |
-| SFCS | `cells/sfcs.spice` | AC coupling into a PMOS follower on a pseudo-resistor, degenerated PMOS common-source leg |
-| BP | `cells/bandpass.spice` | Miller band-pass stage: Clf multiplied by an NMOS-input amplifier, pseudo-resistors whose gates follow the signal |
+| SFCS | `cells/sfcs.spice` | AC coupling on antiparallel pseudo-resistor diodes into a degenerated NMOS common-source stage, folded through a cascoded PMOS mirror onto RL2 on vss |
+| BP | `cells/bandpass.spice` | Miller band-pass stage: Clf multiplied by an NMOS-input amplifier, pseudo-resistors whose gates follow the signal through NMOS followers in isolated p-wells; drawn in `layout/bandpass.py` |
 | OA | `cells/outamp.spice` | AC-coupled follower and replica, degenerated PMOS pair with common-mode loop, output follower |
 | CSW | `cells/colsw.spice` | HV transmission gate onto the column and a level shifter from the 1.2 V select |
-| channel | `cells/channel.spice` | the blocks with estimated wire loads |
+| SD | `cells/settledrv.spice` | level shifter from the 1.2 V `settle` to the clamp lines of the settle switches |
+| channel | `cells/channel.spice` | the blocks with estimated wire loads between the schematic blocks |
+
+While `settle` is asserted, switches hold every coupling node at its bias and both Miller inputs
+of each band-pass stage at the follower output, and short RK, so the channel recovers within
+milliseconds from power-up or an electrode-offset step. The sequencer is to hold it for 12 frames
+(600 us) after reset and for a 12-frame pulse on request.
 
 ## 2 Results
 
-The table below gives each row of the specification, and the project's own rows for the
-band-pass stage, from one run of `.ci/run` on a clean clone of commit 85779b9 (2026-12-23).
-Every figure comes from the schematic at the five corners of the specification, since no
-block is drawn yet. At ff_cold the operating point of most transients falls back to ngspice's
-transient op, which the measurements refuse, so ff_cold gives no value for those rows. Rows
-that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The table below gives each row of the specification, and the project's own rows, from one run
+of `.ci/run` on a clean clone of commit COMMIT (2026-12-23). The band-pass stages are the
+extracted layout (Magic, capacitance only) in every channel bench; the other blocks are
+schematics with estimated wire loads. Rows that are not met are listed with their reasons in
+`signoff/pending`, which CI prints.
 
-| row | limit | result | status |
-|---|---|---|---|
-| gain_500hz | 58 to 62 dB | 59.30 (ff_hot) to 60.66 dB (ss_cold); 60.19 dB at tt | open (ff_cold) |
-| gain_30hz | within 3 dB | -1.61 dB (ff_hot) to -0.28 dB | open (ff_cold) |
-| gain_2khz | within 3 dB | -1.00 dB (ss_hot) to -0.65 dB | open (ff_cold) |
-| noise | at most 5 uV | 2.42 to 2.78 uV (ss_hot); 2.56 uV at tt | met |
-| noise_3uv (stretch) | at most 3 uV | 2.78 uV (ss_hot) | met |
-| electrode_noise (stretch) | printed | 0.86 to 0.96 uV | printed |
-| offset_drop | at most 5% | 0.60 to 1.09% (ff_hot) | open (ff_cold) |
-| gain_spread | at most 2% | 0.58%, 30 seeds at tt | met on the schematic, band-pass stage not yet extracted |
-| f_low_spread (stretch) | at most 5% | 1.19%, 30 seeds at tt | met |
-| thd | at most 1% | 0.59 to 0.75% (ss_cold) | open (ff_cold) |
-| power | at most 1.0 mW | 0.507 mW at tt | met |
-| record_tt | 58 to 62 dB | 59.97 dB | met |
-| record | 58 to 62 dB | 59.15 (ff_hot) to 60.43 dB | open (ff_cold) |
-| stability_bp | at least 45 deg | 83.0 (ss_cold) to 86.0 deg | met |
-| stability_cm | at least 45 deg | 53.0 (ff_hot) to 57.6 deg | met |
-| startup | at most 100 us | 767 to 990 us; ss_cold stops in the ramp | open |
-| bp_swing_thd (project row) | at most 1% | 0.85 to 1.31% (ss_hot) | open |
-| bp_tuning_low (project row) | at most 5 Mohm | 2.68 to 3.19 Mohm | met |
-| bp_tuning_high (project row) | at least 20 Mohm | 39.0 to 47.3 Mohm | met |
-| model_gain, logic and flow rows | | not built | open |
+ROWS
 
-## 3 Use
+## 3 Use## 3 Use
 
 The tools below must be on the machine. `signoff` is the project's sign-off command and is not
 part of this repository; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -66,15 +52,26 @@ part of this repository; its last line is the verdict, and only `SIGNOFF PASS` i
 |---|---|
 | `signoff` | runs the benches at the corners and judges the locked limits |
 | ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | simulation |
+| KLayout with the kit's PCells | draws the band-pass stage |
 | Python 3 with numpy, scipy and pytest (`requirements.txt`, installed into `.venv`) | measurements and their tests |
 
 Run the record bench at the typical corner:
 
     make bench BENCH=record CORNER=tt
 
-Run the tests and the whole sign-off (this is the command that CI runs):
+Draw the band-pass stage, and plot it:
+
+    make layout
+    make plot
+
+Run the tests and the whole sign-off of the drawn stage and of the channel (this is the command
+that CI runs):
 
     make test
+
+Run each block's shortest bench at the crossings of the specification's ranges, outside CI:
+
+    make crossings
 
 The power-up bench has no row and is not run by the sign-off. It prints the error of each
 coupling node 20 ms after a cold start with an electrode offset of +10 and -10 mV:
@@ -89,5 +86,6 @@ coupling node 20 ms after a cold start with an electrode offset of +10 and -10 m
 | `benches/` | ngspice decks, the electrode model, the bias references and the shared fixture |
 | `measure/` | measurements called by the benches |
 | `tests/` | tests of the measurements (`cases/`) and the planted faults (`faults/`) |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design review, design notes (design failures, the gmin check) |
+| `signoff/` | the configurations of the channel and of the drawn stage, the locked limits copies and the pending list |
+| `layout/` | the klayout.db script of the band-pass stage and its plot |
+| `doc/` | design review, design notes (design failures, the gmin check), changes from the original, the layout note |
