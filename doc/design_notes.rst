@@ -155,20 +155,33 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     degeneration loop gain of 3.3 left 0.33% HD2, so isf now sinks 4 uA from the output and
     RL2 and RS2 are larger, for a loop gain near 6.
 
-1.20 Operating point at ff_cold, found (channel)
-    Direct Newton fails at ff_cold, and gmin stepping then parks each band-pass coupling node,
-    whose series pseudo-resistor conducts less than the last 1 pS of gmin, far below VB. The
-    saturated pseudo-resistor gives the final Newton step no slope back, and the singular
-    matrix on the RK chain follows from that. Nodesets act only in the first Newton phase and
-    did not help. Every transient now holds settle through its own operating point, so every
-    coupling node sits on its switch, and releases it at 10 us; DC analyses (.op, .ac,
-    .noise) keep settle released. The SFCS coupling node also got two antiparallel diodes.
+1.20 Operating point at ff_cold (channel)
+    Direct Newton fails at ff_cold, and gmin stepping then parked each band-pass coupling
+    node, whose series pseudo-resistor conducts less than the last 1 pS of gmin, far below VB.
+    The saturated pseudo-resistor gave the final Newton step no slope back, and the singular
+    matrix on the RK chain followed from that. Nodesets act only in the first Newton phase and
+    did not help. With the SFCS coupling node on two antiparallel diodes and the revised
+    band-pass stage, every bench found its operating point at ff_cold in the clean-clone run.
+    Each transient starts with a settle pulse of 10 us from the fixture, which puts every
+    coupling node on its bias before the record. ngspice takes a source's dc value for a
+    transient's own operating point, so settle is released there, as in every DC analysis.
 
 1.21 Layout slips caught by LVS and DRC (band-pass)
     The first drawing gave each finger the height w/units instead of w/ng. Lone via pads on
     Metal3 and Metal4 were below minimum area. Magic draws a p-well only around diffusion, so
     inside an isolation box two devices more than about 1.1 um apart became two p-well nets;
     the gap in a row is kept at 1.0 um and every row has its own tap.
+
+1.22 Solver and run time with the extracted stage (channel)
+    The extracted stage carries 787 wiring capacitors, and with the sparse solver a transient
+    step of the channel cost eleven times more than with the schematic (psrr 7.5 min at tt).
+    KLU gave the same waveforms within 5 uV and ran five times faster, so the transient
+    benches and the stability bench use it; .noise does not, because KLU breaks it. The
+    stability bench found no operating point at ss_cold with the sparse solver and does with
+    KLU. The mismatch bench found none for two of thirty seeds with KLU (23 and 30) and for
+    two others with the sparse solver (6 and 29), and one seed stalled its timestep at the
+    fixture's 5 ns settle release, so the mismatch bench runs without that pulse. The
+    gain_spread row stays open (section 3).
 
 2 Simulation checks
 -------------------
@@ -182,3 +195,36 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     OA 260 mV, for +10 and -10 mV of electrode offset). The coupling pole is therefore not
     set by gmin. The same check on the circuit of commit 82c1dcd, before the Miller load
     change, agreed in the same way.
+
+3 Open rows
+-----------
+
+The rows below are still missed. Each attempt is listed with the run that showed its result.
+
+3.1 startup
+    The row asks that supply current, both common-mode loops and the signal path settle within
+    100 us of the ramp's start. The clean-clone run gives 1000 us (not settled) at tt, ss_cold,
+    ss_hot and ff_cold and 671 us at ff_hot. Supply current, the OA loop and the PA
+    common-mode level settle in 60, 8 and 36 us at tt; the preamplifier output does not,
+    because the input pair's gate charge kicks the recording electrode by 41 mV at power-up,
+    and that decays with Rct Cdl (0.16 s) on the electrode itself.
+
+    1. Settle held for twelve frames after the ramp (startup bench, tt to ff_hot, helper
+       branch runs): 610 to 1000 us.
+    2. A switch across the inputs while settling, released one frame after the ramp, with
+       XSO and the faster common-mode integrator (``signoff sim`` at tt): 128 us, the kick
+       made common (0.005 mV). Rejected, because it stores the electrode offset on Cdl
+       (design notes 1.17).
+    3. The preamplifier's common-mode integrator sped up (Ci 14 pF): the PA settles by 50 us,
+       but the kick remains, so the row is unchanged.
+
+    A fix must keep the gate charge off the recording electrode's double layer, for example
+    a smaller input pair (at the cost of flicker noise) or a power-up order in which the
+    electrodes are connected after the channel is biased.
+
+3.2 gain_spread
+    Over the 28 of 30 seeds that ran in the clean-clone run, the gain spread is 0.48%
+    (band-pass stage extracted), well inside 2%. Two seeds find no true operating point, and
+    the measurement refuses them, so the row has no value. KLU failed seeds 23 and 30, the
+    sparse solver seeds 6 and 29 (design notes 1.22). An operating point solved with settle
+    held, used as the start for the released one, is the next attempt.

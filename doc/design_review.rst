@@ -198,11 +198,11 @@ five corners of the specification unless the row says otherwise.
    * - S3
      - At ff_cold most transients fell back to ngspice's transient operating point.
      - major
-     - Cause: gmin stepping parks each band-pass coupling node far below VB, and the saturated
-       pseudo-resistor gives the last Newton step no slope back. Every transient now holds
-       settle through its own operating point, so every coupling node has a switch to its
-       bias, and releases it at 10 us. The SFCS coupling node sits on two antiparallel
-       diodes. No gmin or rshunt is used.
+     - Cause: gmin stepping parked each band-pass coupling node far below VB, and the
+       saturated pseudo-resistor gave the last Newton step no slope back. The SFCS coupling
+       node now sits on two antiparallel diodes, each transient starts with a 10 us settle
+       pulse, and the transient and stability benches use KLU. No gmin or rshunt is used.
+       Two of thirty mismatch seeds still find no operating point (pending).
      - every transient bench at ff_cold; the measurements refuse a transient-op fallback
    * - S4
      - The band-pass stage reached 1.02% (ss_cold) and 1.31% (ss_hot) THD at 1 Vpp.

@@ -92,11 +92,11 @@ stage's coupling capacitor as load.
      -
    * - Wiring on y (Cy)
      - none
-     - 198.5 fF
+     - 205.5 fF
      -
    * - Area
      -
-     - 61,200 um2
+     - 61,272 um2
      -
 
 Cx adds to the Cx/Clf term of G, so the gain rises by about 1%. Cy adds to Chf, so fH falls by

@@ -40,7 +40,37 @@ extracted layout (Magic, capacitance only) in every channel bench; the other blo
 schematics with estimated wire loads. Rows that are not met are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-ROWS
+| row | limit | result | status |
+|---|---|---|---|
+| gain_500hz | 58 to 62 dB | 59.70 (ff_hot) to 61.05 dB (ss_cold); 60.59 dB at tt | met |
+| gain_30hz | within 3 dB | -1.35 (ff_hot) to -0.26 dB | met |
+| gain_2khz | within 3 dB | -0.52 (ss_hot) to -0.26 dB | met |
+| noise (schematic .noise, stages extracted) | at most 5 uV | 2.25 to 2.64 uV (ss_hot); 2.41 uV at tt | met |
+| noise_3uv (stretch) | at most 3 uV | 2.64 uV (ss_hot) | met |
+| electrode_noise (stretch) | printed | 0.86 to 0.96 uV | printed |
+| offset_drop | at most 5% | 0.62 to 1.09% (ff_hot, +10 mV) | met |
+| gain_spread | at most 2% | 0.48% over 28 of 30 seeds at tt; two seeds find no operating point | open |
+| f_low_spread (stretch) | at most 5% | 0.84% over the same 28 seeds | not judged |
+| thd | at most 1% | 0.28 to 0.44% (ss_cold) | met |
+| power | at most 1.0 mW | 0.529 mW at tt | met |
+| record_tt | 58 to 62 dB | 60.43 dB | met |
+| record | 58 to 62 dB | 59.61 (ff_hot) to 60.88 dB | met |
+| stability_bp | at least 45 deg | 82.3 (ss_cold) to 84.6 deg | met |
+| stability_cm | at least 45 deg | 50.3 (ff_hot) to 54.3 deg | met |
+| startup | at most 100 us | 671 us (ff_hot) to 1000 us (not settled) | open |
+| bp_linear_1vpp (drawn stage) | at most 1% | 0.24 to 0.47% (ss_hot) | met |
+| settle_recovery (project row) | at most 10 ms | 2 ms at all five corners (the shortest the window reads) | met |
+| psrr_1khz (project row) | at least 60 dB | 69.5 (ff_hot) to 73.6 dB | met |
+| psrr_100hz (project row) | at least 50 dB | 57.8 (ff_hot) to 67.2 dB | met |
+| bp_tuning_low (project row) | at most 5 Mohm | 2.66 to 3.19 Mohm | met |
+| bp_tuning_high (project row) | at least 20 Mohm | 38.4 to 47.0 Mohm | met |
+| model_gain, logic and flow rows | | not built | open |
+
+The drawn stage alone (`signoff/bandpass.toml`) gives a peak gain of 0.977 to 0.987, a lower
+edge of 5.5 to 13.0 Hz and an upper edge of 7.9 to 11.3 kHz over the corners, 244 fF of wiring
+on x and 206 fF on y, and an area of 61,272 um2; DRC and LVS are clean and the planted layout
+fault is caught. The offset at which the gain drops by 5% is printed as stretch rows
+(offset_tolerance_pos, offset_tolerance_neg); at tt and ff_cold it is +15.3 and -15.3 mV.
 
 ## 3 Use## 3 Use
 
