@@ -35,7 +35,7 @@ milliseconds from power-up or an electrode-offset step. The sequencer is to hold
 ## 2 Results
 
 The table below gives each row of the specification, and the project's own rows, from one run
-of `.ci/run` on a clean clone of commit COMMIT (2026-12-23). The band-pass stages are the
+of `.ci/run` on a clean clone of commit efb9f2b (2026-12-23). The band-pass stages are the
 extracted layout (Magic, capacitance only) in every channel bench; the other blocks are
 schematics with estimated wire loads. Rows that are not met are listed with their reasons in
 `signoff/pending`, which CI prints.
@@ -70,7 +70,10 @@ The drawn stage alone (`signoff/bandpass.toml`) gives a peak gain of 0.977 to 0.
 edge of 5.5 to 13.0 Hz and an upper edge of 7.9 to 11.3 kHz over the corners, 244 fF of wiring
 on x and 206 fF on y, and an area of 61,272 um2; DRC and LVS are clean and the planted layout
 fault is caught. The offset at which the gain drops by 5% is printed as stretch rows
-(offset_tolerance_pos, offset_tolerance_neg); at tt and ff_cold it is +15.3 and -15.3 mV.
+(offset_tolerance_pos, offset_tolerance_neg): +14.6 to +15.4 mV and -15.1 to -15.4 mV over the
+five corners, +15.3 and -15.4 mV at tt. The whole run took about 34 minutes on 8 cores, most of
+it the offset tolerance bench (16 minutes at one corner on the sparse solver) and the 30
+mismatch seeds.
 
 ## 3 Use## 3 Use
 
