@@ -6,6 +6,10 @@
 
 * Sparse, not KLU: two of thirty samples found no operating point with KLU.
 .include $ROOT/benches/opstart.spice
+
+* Ten gmin steps of 300 iterations each find the operating point in about 30 s;
+* the solver's default stepping took up to three minutes, or failed on some samples.
+.options gminsteps=10 itl1=300
 .options method=gear
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0

@@ -4,6 +4,10 @@
 *==============================================================================
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/opstart.spice
+
+* Ten gmin steps of 300 iterations each find the operating point in about 30 s;
+* the solver's default stepping took up to three minutes, or failed on some samples.
+.options gminsteps=10 itl1=300
 .param vtest=0
 
 Xel    bath_rec vcm inp inn electrode_pair voff={vtest}
@@ -16,7 +20,9 @@ Rsel   sel_s   sel 1k
 * coupling poles sit at millihertz, so they do not touch a 500 Hz figure.
 .control
 set num_threads=1
-set offsets = ( 0 -0.01 0.01 -0.015 0.015 -0.02 0.02 -0.025 0.025 -0.03 0.03 -0.04 0.04 -0.05 0.05 )
+* The grid brackets the 5% points (near +-15 mV at every corner) and stops at
+* +-20 mV: each offset is one slow operating point, and the bench is CI's longest.
+set offsets = ( 0 -0.01 0.01 -0.015 0.015 -0.02 0.02 )
 echo "offset_v gain_vv" > offtol.txt
 foreach offset $offsets
   alterparam vtest = $offset

@@ -223,8 +223,26 @@ The rows below are still missed. Each attempt is listed with the run that showed
     electrodes are connected after the channel is biased.
 
 3.2 gain_spread
-    Over the 28 of 30 seeds that ran in the clean-clone run, the gain spread is 0.48%
-    (band-pass stage extracted), well inside 2%. Two seeds find no true operating point, and
-    the measurement refuses them, so the row has no value. KLU failed seeds 23 and 30, the
-    sparse solver seeds 6 and 29 (design notes 1.22). An operating point solved with settle
-    held, used as the start for the released one, is the next attempt.
+    Over the 28 of 30 seeds that ran in the clean-clone run of efb9f2b, the gain spread is
+    0.48% (band-pass stage extracted), well inside 2%. Two seeds find no true operating point
+    with the channel released, and the measurement refuses them, so the row has no value.
+    The released channel's coupling nodes hang on teraohm pseudo-resistors, and the held and
+    released operating points differ by less than 1 mV on every node (one ``op`` each at
+    ff_lovdd_hot), so the released one is ill-conditioned rather than far away.
+
+    1. KLU (clean-clone run of effab3d): seeds 23 and 30 fell back to a transient op.
+    2. The sparse solver with ngspice's default stepping (clean-clone run of efb9f2b): seeds
+       6 and 29 fell back, and one operating point took up to three minutes (174 s for one
+       sample at tt, of which about 155 s were failed gmin steps).
+    3. The sparse solver with ten gmin steps of 300 iterations (``.options gminsteps=10
+       itl1=300``, ``signoff sim`` of the mismatch bench at tt, 2026-12-23): seeds 19 and 29
+       fell back in the bench. Alone, the operating point of sample 19 converges with these
+       options (80 s) and that of sample 29 converges only with source stepping alone
+       (``gminsteps=0``, 53 s), which in turn failed a sample of another seed base that ten
+       gmin steps solve. No one set of stepping options solved every sample tried.
+
+    The options of attempt 3 are kept, because they cut each operating point from up to
+    three minutes to under 1.5 minutes, which brings the offset-tolerance and mismatch benches
+    inside the CI budget. A remedy must make the released operating point well-conditioned,
+    for example a path of finite conductance from each coupling node to its bias that leaves
+    the coupling pole in place, and it must be weighed against the coupling pole's noise.
