@@ -7,7 +7,7 @@ CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv pytest signoff test bench clean layout plot crossings
+.PHONY: all venv pytest signoff test bench clean layout plot crossings logic flow
 
 all: test
 
@@ -41,6 +41,14 @@ crossings: venv layout
 	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	    grep -E "^$$bench |^row " build/crossings/$$bench.log; \
 	done; exit $$status
+
+# column sequencer benches in Icarus, logs in build/logic
+logic:
+	sh rtl/logic.sh
+
+# column sequencer through the stock flow, work in build/flow
+flow:
+	sh flow/run.sh
 
 # one bench at one corner while designing
 bench: venv
