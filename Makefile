@@ -7,7 +7,7 @@ CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv pytest signoff test bench clean layout plot crossings logic flow
+.PHONY: all venv pytest signoff test bench clean layout plot crossings logic flow records records-fit records-step records-spikes
 
 all: test
 
@@ -49,6 +49,18 @@ logic:
 # column sequencer through the stock flow, work in build/flow
 flow:
 	sh flow/run.sh
+
+# long records on the model fitted at tt, outside CI
+records: records-step records-spikes
+
+records-fit: venv layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/records/fit
+
+records-step: records-fit
+	$(VENV)/bin/python -m model.records build/records/fit/spec/model/tt/channel.model build/records/step step
+
+records-spikes: records-fit
+	$(VENV)/bin/python -m model.records build/records/fit/spec/model/tt/channel.model build/records/spikes spikes
 
 # one bench at one corner while designing
 bench: venv

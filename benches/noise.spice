@@ -31,5 +31,10 @@ noise v(etip) Vetst dec 50 30 2k
 setplot noise4
 let electrode_uv = onoise_total*1e6
 echo "electrode_uv = $&electrode_uv"
+
+* spectrum for the datasheet
+noise v(out) Vsig dec 10 1 10k
+setplot noise5
+wrdata noise_spectrum.dat inoise_spectrum
 .endc
 .end
