@@ -62,15 +62,22 @@ records-step: records-fit
 records-spikes: records-fit
 	$(VENV)/bin/python -m model.records build/records/fit/spec/model/tt/channel.model build/records/spikes spikes
 
+# column sequencer for the d_cosim record bench
+COSIM := build/colseq_cosim.vvp
+
+$(COSIM): benches/colseq_cosim.sv rtl/colseq.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ -s colseq_cosim $^
+
 # one bench at one corner while designing
-bench: venv
+bench: venv $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv
+signoff: venv $(COSIM)
 	signoff run $(CONFIG)
 
 # the project's test command: measurements, then the whole sign-off
-test: pytest layout
+test: pytest layout $(COSIM)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	signoff run signoff/bandpass.toml

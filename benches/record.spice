@@ -30,9 +30,10 @@ XNB    nb out nsel vdd vddl 0 colsw
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(bath_rec) v(vcm)
-tran 10n 3.02m 0 200n
+save v(out) v(bath_rec) v(vcm) v(sel) v(settle)
+tran 10n 3.1m 0 200n
 let src = v(bath_rec) - v(vcm)
-wrdata record.dat src v(out)
+wrdata record.dat src v(out) v(sel) v(settle)
+rusage time
 .endc
 .end

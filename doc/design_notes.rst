@@ -180,8 +180,23 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     stability bench found no operating point at ss_cold with the sparse solver and does with
     KLU. The mismatch bench found none for two of thirty seeds with KLU (23 and 30) and for
     two others with the sparse solver (6 and 29), and one seed stalled its timestep at the
-    fixture's 5 ns settle release, so the mismatch bench runs without that pulse. The
-    gain_spread row stays open (section 3).
+    fixture's 5 ns settle release, so the mismatch bench runs without that pulse. Note 1.23
+    gives the fix.
+
+1.23 Mismatch samples without an operating point (channel, 30 seeds at tt)
+    Two of thirty samples found no operating point with the channel released, on KLU, on
+    the sparse solver with default stepping and with ten gmin steps (three attempts, each in
+    a ``signoff sim`` of the mismatch bench at tt), and fell back to a transient op, which the
+    measurement refuses. The released channel's coupling nodes hang on teraohm
+    pseudo-resistors, so its operating point is ill-conditioned, while the point with settle
+    held is not. Fix: the mismatch bench is a command bench (``measure/mismatch.py``) that
+    solves each sample with settle held (KLU), starts the released operating point from
+    nodesets on every node of it (sparse), and starts the AC sweep and the KLU transient from
+    the released point. The circuit is unchanged and no gmin or shunt is added. All thirty
+    samples then had a true operating point, in 15 to 67 s each instead of about 130 s; the
+    bench also fails a sample whose AC and transient gains at 500 Hz differ by more than 2%.
+    The held and released points differ by up to 110 mV on the band-pass outputs (sample 1),
+    so the nodesets only start the released solution.
 
 2 Simulation checks
 -------------------
@@ -222,27 +237,3 @@ The rows below are still missed. Each attempt is listed with the run that showed
     a smaller input pair (at the cost of flicker noise) or a power-up order in which the
     electrodes are connected after the channel is biased.
 
-3.2 gain_spread
-    Over the 28 of 30 seeds that ran in the clean-clone run of efb9f2b, the gain spread is
-    0.48% (band-pass stage extracted), well inside 2%. Two seeds find no true operating point
-    with the channel released, and the measurement refuses them, so the row has no value.
-    The released channel's coupling nodes hang on teraohm pseudo-resistors, and the held and
-    released operating points differ by less than 1 mV on every node (one ``op`` each at
-    ff_lovdd_hot), so the released one is ill-conditioned rather than far away.
-
-    1. KLU (clean-clone run of effab3d): seeds 23 and 30 fell back to a transient op.
-    2. The sparse solver with ngspice's default stepping (clean-clone run of efb9f2b): seeds
-       6 and 29 fell back, and one operating point took up to three minutes (174 s for one
-       sample at tt, of which about 155 s were failed gmin steps).
-    3. The sparse solver with ten gmin steps of 300 iterations (``.options gminsteps=10
-       itl1=300``, ``signoff sim`` of the mismatch bench at tt, 2026-12-23): seeds 19 and 29
-       fell back in the bench. Alone, the operating point of sample 19 converges with these
-       options (80 s) and that of sample 29 converges only with source stepping alone
-       (``gminsteps=0``, 53 s), which in turn failed a sample of another seed base that ten
-       gmin steps solve. No one set of stepping options solved every sample tried.
-
-    The options of attempt 3 are kept, because they cut each operating point from up to
-    three minutes to under 1.5 minutes, which brings the offset-tolerance and mismatch benches
-    inside the CI budget. A remedy must make the released operating point well-conditioned,
-    for example a path of finite conductance from each coupling node to its bias that leaves
-    the coupling pole in place, and it must be weighed against the coupling pole's noise.

@@ -34,8 +34,8 @@ def lower_cutoff(frequency, response, reference=TONE):
     return float(10 ** logf)
 
 
-def main(folder):
-    require_operating_point(folder)
+def figures(folder):
+    """Print the sample's gains and lower cut-off from its two tables."""
     folder = Path(folder)
     table = read_table(folder / "mismatch_tran.dat")
     time = column(table, "time")
@@ -51,6 +51,11 @@ def main(folder):
 
     sweep = read_table(folder / "mismatch_ac.dat")
     emit("f_low_hz", lower_cutoff(column(sweep, "frequency"), complex_column(sweep, "response")))
+
+
+def main(folder):
+    require_operating_point(folder)
+    figures(folder)
 
 
 if __name__ == "__main__":

@@ -6,30 +6,39 @@ import os
 import sys
 from pathlib import Path
 
-from .record import sampled_amplitude, window_samples
+from .record import analysis_seconds, release, sampled_amplitude, samples_before, window_ends
 from .sine import amplitude
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 FRAME = 50e-6
-SLOT = FRAME / 65
-GAP, EDGE = 20e-9, 5e-9
-WINDOW_END = SLOT - EDGE
-FIRST, COUNT = 20, 40
+RECOVERY = 1e-3
+BEFORE = 10e-9
+COUNT = 40
 TONE = 1000.0
 
 
 def main(folder):
     require_operating_point(folder)
+    try:
+        log = (Path(folder) / "run.log").read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's log: {error}") from error
     table = read_table(Path(folder) / "record.dat")
     time = column(table, "time")
-    instants, samples = window_samples(time, column(table, "v(out)"),
-                                       WINDOW_END + FIRST * FRAME, FRAME, COUNT)
+
+    # windows from the sequencer's own select, once the channel has recovered from settle
+    released = release(time, column(table, "v(settle)"))
+    ends = window_ends(time, column(table, "v(sel)"), released + RECOVERY, COUNT, FRAME)
+    instants, samples = samples_before(time, column(table, "v(out)"), ends, BEFORE)
+
     source = amplitude(time, column(table, "src"), TONE, instants[0], instants[0] + 2e-3)
     if source <= 0:
         raise MeasureError("no source tone")
     gain = sampled_amplitude(instants, samples, TONE) / source
     emit("gain_db", 20 * math.log10(gain))
     emit("samples", float(COUNT))
+    emit("settle_ms", released * 1e3)
+    emit("cpu_s", analysis_seconds(log))
 
 
 if __name__ == "__main__":

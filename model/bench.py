@@ -10,6 +10,7 @@ import sys
 import time
 from pathlib import Path
 
+from measure.decks import fixture, nodesets, simulate
 from measure.sine import amplitude
 from measure.waves import MeasureError, column, emit, read_table
 
@@ -26,32 +27,6 @@ WINDOW = (0.01, 0.02)
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def fixture(header, netlist):
-    """The benches' fixture with the corner's cells in place of the project's own."""
-    lines = [f".include {header}", f".include {netlist}"]
-    for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()[1:]:
-        if line.startswith(".include $ROOT/cells/") and not line.endswith("/channel.spice"):
-            continue
-        lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def nodesets(op_path):
-    """.nodeset lines for every circuit node of an ngspice operating point print."""
-    lines = []
-    for line in Path(op_path).read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        name = name.strip()
-        if not separator or "#" in name or name.startswith("n."):
-            continue
-        if not re.fullmatch(r"[\w.]+", name):
-            continue
-        lines.append(f".nodeset v({name})={float(value):.10g}")
-    if len(lines) < 10:
-        raise MeasureError(f"{op_path}: too few nodes for a starting point")
-    return "\n".join(lines)
-
-
 def write_deck(folder, template, values):
     text = (DECKS / template).read_text()
     for key, value in values.items():
@@ -66,24 +41,6 @@ def write_deck(folder, template, values):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def simulate(folder, deck, product):
-    """Run one deck in batch mode; any error, a transient op or a missing output fails."""
-    log = folder / f"{deck.stem}.log"
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise MeasureError(f"{deck.name}: ngspice exited with {code}")
-    if "Transient op started" in text:
-        raise MeasureError(f"{deck.name}: the operating point fell back to a transient op")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise MeasureError(f"{deck.name}: {errors[0].strip()}")
-    if not (folder / product).is_file():
-        raise MeasureError(f"{deck.name}: no {product}")
-
-
 def tone_gain(path, output):
     table = read_table(path)
     time_axis = column(table, "time")

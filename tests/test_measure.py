@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import loop, record, settle, sine, waves, worst, post_startup
+from measure import loop, settle, sine, waves, worst, post_startup
 from measure.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -162,24 +162,6 @@ def test_phase_margin_refuses_a_loop_that_never_falls_through_unity():
     frequency = np.logspace(0, 6, 61)
     with pytest.raises(MeasureError):
         loop.phase_margin(frequency, np.full(frequency.size, 0.5 + 0j))
-
-
-# ---- column samples ------------------------------------------------------------
-
-def test_samples_at_window_ends_recover_the_tone():
-    frame, slot = 50e-6, 769e-9
-    time = np.linspace(0, 5e-3, 500001)
-    tone = 1.5 + 0.25 * np.sin(2 * np.pi * 1000 * time)
-    column = np.where((time % frame) < slot, tone, 2.0)
-    instants, samples = record.window_samples(time, column, slot, frame, 99, before=20e-9)
-    assert np.allclose(samples, 1.5 + 0.25 * np.sin(2 * np.pi * 1000 * instants), atol=1e-4)
-    assert record.sampled_amplitude(instants, samples, 1000) == pytest.approx(0.25, rel=1e-3)
-
-
-def test_samples_outside_the_record_fail():
-    time = np.linspace(0, 1e-3, 1001)
-    with pytest.raises(MeasureError):
-        record.window_samples(time, time, 0.5e-3, 50e-6, 40)
 
 
 # ---- worst picks ---------------------------------------------------------------
