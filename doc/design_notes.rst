@@ -198,6 +198,15 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     The held and released points differ by up to 110 mV on the band-pass outputs (sample 1),
     so the nodesets only start the released solution.
 
+1.24 Model fits at ss_cold and ff_hot (model bench, clean-clone run of c0abdeb)
+    The model bench stopped at ss_cold (the second coupling stage) and ff_hot (the second
+    band-pass stage) with a fit error of 0.116 and 0.091 against its 0.05 bound. Each stage's
+    response was read down to a hundredth of its peak, where the path through the shared
+    bias lines already bends it (a notch near 2.5 mHz at ff_cold, a minimum near 0.4 Hz at
+    ff_hot). Fix: the fit reads each response down to three tenths of its peak. Refitted on
+    that run's AC tables, every stage at every corner is within 0.019, and the fitted
+    band-pass poles moved by less than 0.1%.
+
 2 Simulation checks
 -------------------
 

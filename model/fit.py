@@ -23,8 +23,10 @@ KINDS = {
 # Below its coupling and Miller poles a stage's own path fades under the bias
 # lines that the stages share, so each response is read down from its peak only
 # while it keeps falling and stays within FLOOR of the peak. Stages with no low
-# pole are read from LOWEST up.
-FLOOR = 1e-2
+# pole are read from LOWEST up. The other path already
+# bends the response below a fifth of the peak at ss_cold and ff_cold, so the floor
+# is three tenths.
+FLOOR = 0.3
 RISE = 1.1
 LOWEST = 1.0
 

@@ -75,7 +75,7 @@ five corners, +15.3 and -15.4 mV at tt. The whole run took about 34 minutes on 8
 it the offset tolerance bench (16 minutes at one corner on the sparse solver) and the 30
 mismatch seeds.
 
-## 3 Use## 3 Use
+## 3 Use
 
 The tools below must be on the machine. `signoff` is the project's sign-off command and is not
 part of this repository; its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -84,41 +84,43 @@ part of this repository; its last line is the verdict, and only `SIGNOFF PASS` i
 | tool | use |
 |---|---|
 | `signoff` | runs the benches at the corners and judges the locked limits |
-| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | simulation |
+| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | simulation, with d_cosim for the sequencer |
 | KLayout with the kit's PCells | draws the band-pass stage |
-| Python 3 with numpy, scipy and pytest (`requirements.txt`, installed into `.venv`) | measurements and their tests |
-
-Run the record bench at the typical corner:
-
-    make bench BENCH=record CORNER=tt
-
-Draw the band-pass stage, and plot it:
-
-    make layout
-    make plot
+| Icarus Verilog | the sequencer's benches and its d_cosim model |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the sequencer's flow |
+| OpenVAF | compiles the Verilog-A model |
+| Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`, installed into `.venv`) | measurements, fits, plots and their tests |
 
 Run the tests and the whole sign-off of the drawn stage and of the channel (this is the command
 that CI runs):
 
     make test
 
-Run each block's shortest bench at the crossings of the specification's ranges, outside CI:
+The other targets are listed below.
 
-    make crossings
+| target | does |
+|---|---|
+| `make bench BENCH=record CORNER=tt` | one bench at one corner |
+| `make layout`, `make plot` | draws the band-pass stage and plots it |
+| `make logic`, `make flow` | the sequencer's Icarus benches and its stock flow |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make records` | the long records on the model fitted at tt, outside CI |
+| `make bench BENCH=powerup` | coupling-node errors 20 ms after a cold start, no row |
 
-The power-up bench has no row and is not run by the sign-off. It prints the error of each
-coupling node 20 ms after a cold start with an electrode offset of +10 and -10 mV:
-
-    make bench BENCH=powerup CORNER=tt
+The datasheet's tables and plots are made from the spec folder of one `signoff run` by
+`doc/tables.py` and `doc/plots.py`.
 
 ## 4 Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, and `channel.spice` |
+| `rtl/` | the column sequencer and its Icarus benches |
+| `flow/` | the sequencer's flow script, settings and constraints |
+| `model/` | the Verilog-A model, its fits, its bench and the long records |
 | `benches/` | ngspice decks, the electrode model, the bias references and the shared fixture |
 | `measure/` | measurements called by the benches |
-| `tests/` | tests of the measurements (`cases/`) and the planted faults (`faults/`) |
+| `tests/` | tests of the measurements and fits (`cases/`) and the planted faults (`faults/`) |
 | `signoff/` | the configurations of the channel and of the drawn stage, the locked limits copies and the pending list |
 | `layout/` | the klayout.db script of the band-pass stage and its plot |
-| `doc/` | design review, design notes (design failures, the gmin check), changes from the original, the layout note |
+| `doc/` | datasheet, design review, design notes, changes from the original, the layout and corners notes |
