@@ -93,7 +93,7 @@ def noise(spec, label):
 def spread(spec, label):
     gains, cutoffs = [], []
     for folder in sorted((spec / "mismatch").glob("tt_sample_*")):
-        values = figures(folder / "post.log")
+        values = figures(folder / "command.log")
         if "gain_vv" in values and "f_low_hz" in values:
             gains.append(20 * np.log10(values["gain_vv"]))
             cutoffs.append(values["f_low_hz"])

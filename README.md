@@ -29,51 +29,41 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 
 While `settle` is asserted, switches hold every coupling node at its bias and both Miller inputs
 of each band-pass stage at the follower output, and short RK, so the channel recovers within
-milliseconds from power-up or an electrode-offset step. The sequencer is to hold it for 12 frames
+milliseconds from power-up or an electrode-offset step. The column sequencer holds it for 12 frames
 (600 us) after reset and for a 12-frame pulse on request.
 
 ## 2 Results
 
-The table below gives each row of the specification, and the project's own rows, from one run
-of `.ci/run` on a clean clone of commit efb9f2b (2026-12-23). The band-pass stages are the
-extracted layout (Magic, capacitance only) in every channel bench; the other blocks are
-schematics with estimated wire loads. Rows that are not met are listed with their reasons in
-`signoff/pending`, which CI prints.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner, with the run that made it,
+and its plots. The summary below is from the clean-clone CI run of commit 073b62b
+(2026-12-23). The band-pass stages are the extracted layout (Magic, capacitance only) in every
+channel bench, the other blocks are schematics with estimated wire loads, and noise is
+schematic `.noise`.
 
 | row | limit | result | status |
 |---|---|---|---|
-| gain_500hz | 58 to 62 dB | 59.70 (ff_hot) to 61.05 dB (ss_cold); 60.59 dB at tt | met |
-| gain_30hz | within 3 dB | -1.35 (ff_hot) to -0.26 dB | met |
-| gain_2khz | within 3 dB | -0.52 (ss_hot) to -0.26 dB | met |
-| noise (schematic .noise, stages extracted) | at most 5 uV | 2.25 to 2.64 uV (ss_hot); 2.41 uV at tt | met |
-| noise_3uv (stretch) | at most 3 uV | 2.64 uV (ss_hot) | met |
-| electrode_noise (stretch) | printed | 0.86 to 0.96 uV | printed |
-| offset_drop | at most 5% | 0.62 to 1.09% (ff_hot, +10 mV) | met |
-| gain_spread | at most 2% | 0.48% over 28 of 30 seeds at tt; two seeds find no operating point | open |
-| f_low_spread (stretch) | at most 5% | 0.84% over the same 28 seeds | not judged |
-| thd | at most 1% | 0.28 to 0.44% (ss_cold) | met |
+| gain_500hz | 58 to 62 dB | 59.70 (ff_hot) to 61.05 dB; 60.59 dB at tt | met |
+| gain_30hz, gain_2khz | within 3 dB | -1.35 dB (ff_hot, 30 Hz) at worst | met |
+| noise | at most 5 uV | 2.25 to 2.64 uV (3 uV stretch met too) | met |
+| offset_drop | at most 5% | 1.09% at worst (ff_hot, +10 mV) | met |
+| gain_spread | at most 2% | 0.51% over 30 samples at tt (f_low 0.84%) | met |
+| thd | at most 1% | 0.44% at worst | met |
 | power | at most 1.0 mW | 0.529 mW at tt | met |
-| record_tt | 58 to 62 dB | 60.43 dB | met |
-| record | 58 to 62 dB | 59.61 (ff_hot) to 60.88 dB | met |
-| stability_bp | at least 45 deg | 82.3 (ss_cold) to 84.6 deg | met |
-| stability_cm | at least 45 deg | 50.3 (ff_hot) to 54.3 deg | met |
+| record, record_tt | 58 to 62 dB | 59.61 to 60.89 dB; 60.43 dB at tt | met |
+| record_seq (sequencer in d_cosim, tt) | 58 to 62 dB | 60.41 dB | met |
+| stability_bp, stability_cm | at least 45 deg | 82.3 and 50.3 deg at worst | met |
 | startup | at most 100 us | 671 us (ff_hot) to 1000 us (not settled) | open |
-| bp_linear_1vpp (drawn stage) | at most 1% | 0.24 to 0.47% (ss_hot) | met |
-| settle_recovery (project row) | at most 10 ms | 2 ms at all five corners (the shortest the window reads) | met |
-| psrr_1khz (project row) | at least 60 dB | 69.5 (ff_hot) to 73.6 dB | met |
-| psrr_100hz (project row) | at least 50 dB | 57.8 (ff_hot) to 67.2 dB | met |
-| bp_tuning_low (project row) | at most 5 Mohm | 2.66 to 3.19 Mohm | met |
-| bp_tuning_high (project row) | at least 20 Mohm | 38.4 to 47.0 Mohm | met |
-| model_gain, logic and flow rows | | not built | open |
+| model_gain | at most 0.5 dB | 0.065 dB at worst (ss_cold) | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | met |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 47.58 ns, 0.103 ns, 0 | met |
+| bp_linear_1vpp (drawn stage) | at most 1% | 0.24 to 0.47% | met |
 
-The drawn stage alone (`signoff/bandpass.toml`) gives a peak gain of 0.977 to 0.987, a lower
-edge of 5.5 to 13.0 Hz and an upper edge of 7.9 to 11.3 kHz over the corners, 244 fF of wiring
-on x and 206 fF on y, and an area of 61,272 um2; DRC and LVS are clean and the planted layout
-fault is caught. The offset at which the gain drops by 5% is printed as stretch rows
-(offset_tolerance_pos, offset_tolerance_neg): +14.6 to +15.4 mV and -15.1 to -15.4 mV over the
-five corners, +15.3 and -15.4 mV at tt. The whole run took about 34 minutes on 8 cores, most of
-it the offset tolerance bench (16 minutes at one corner on the sparse solver) and the 30
-mismatch seeds.
+Project rows (settle recovery 2 ms, supply rejection at least 57.8 dB at 100 Hz and 69.5 dB at
+1 kHz, tuning, the model's midband gain) are met at every corner. The offset tolerance's stretch
+rows have no ss_cold value in that run, because one operating point of its grid fell back to a
+transient op. Open items are in `signoff/pending`, which CI prints. The crossings of the ranges
+were run outside CI and are recorded in `doc/corners.rst`. `signoff run` on the drawn stage ends
+SIGNOFF PASS; on the channel it ends SIGNOFF OPEN, because start-up is still open.
 
 ## 3 Use
 
