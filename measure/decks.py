@@ -2,10 +2,12 @@
 # measure/decks.py - deck helpers for command benches
 # ==============================================================================
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
-from .waves import MeasureError
+from .waves import MeasureError, emit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,3 +54,10 @@ def simulate(folder, deck, product):
         raise MeasureError(f"{deck.name}: {errors[0].strip()}")
     if not (folder / product).is_file():
         raise MeasureError(f"{deck.name}: no {product}")
+
+
+def emit_run_time(begin):
+    """Wall and CPU seconds of a command bench, ngspice runs included."""
+    emit("run_s", time.perf_counter() - begin)
+    emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+         + resource.getrusage(resource.RUSAGE_SELF).ru_utime)

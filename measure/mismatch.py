@@ -3,14 +3,13 @@
 # ==============================================================================
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from .decks import ROOT, fixture, nodesets, simulate
+from .decks import ROOT, emit_run_time, fixture, nodesets, simulate
 from .post_mismatch import TONE, WINDOW, figures
 from .sine import amplitude
 from .waves import MeasureError, column, complex_column, emit, read_table
@@ -130,9 +129,7 @@ def main():
     run_sample(folder, header, netlist, vddl)
     check_agreement(folder)
     figures(folder)
-    emit("run_s", time.perf_counter() - begin)
-    emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-         + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    emit_run_time(begin)
 
 
 if __name__ == "__main__":

@@ -4,13 +4,12 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from measure.decks import fixture, nodesets, simulate
+from measure.decks import emit_run_time, fixture, nodesets, simulate
 from measure.sine import amplitude
 from measure.waves import MeasureError, column, emit, read_table
 
@@ -126,9 +125,7 @@ def main():
     emit("comp_5pct_neg_mv", fit.offset_at_drop(squeeze, 0.05, -1) * 1e3)
     worst = max(stage["rms"] for stage in fits.values())
     emit("fit_rms_worst", worst)
-    emit("run_s", time.perf_counter() - begin)
-    emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-         + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    emit_run_time(begin)
 
 
 if __name__ == "__main__":
