@@ -3,21 +3,54 @@
 //==============================================================================
 // Simulation only. d_cosim takes one input and one output vector, and the
 // first node in the SPICE instance's list is the most significant bit.
+//
+// The array controller's slot clock and frame strobe (hold) are made here,
+// from Verilog delays, and only reset and request come from SPICE. A clock
+// from SPICE put four analog breakpoints into every 769 ns slot and made the
+// record about five times longer than the same record from pulse sources;
+// made here, the clock costs the analog side nothing, and ngspice only cuts
+// a step where a select or settle output changes.
 `timescale 1ns / 1ps
 
-module colseq_cosim (
-    input  logic [3:0] controls,
-    output logic [2:0] selects
+module colseq_cosim #(
+    parameter real FRAME_NS = 50000.0,  // 20 kS/s a channel
+    parameter int  SLOTS    = 65,       // 64 channels and the dummy reference
+    parameter real HIGH_NS  = 100.0,    // clock high time, the break between selects
+    parameter int  HOLD_AT  = 4,        // slot in which the frame strobe rises
+    parameter int  HOLD_FOR = 4         // strobe length, slots
+) (
+    input  logic [1:0] controls,        // {rst_n, request}
+    output logic [2:0] selects          // {settle_n, sel[0], neighbour}
 );
 
-    logic [64:0] sel;
+    localparam real SLOT_NS = FRAME_NS / SLOTS;
+
+    logic        clk  = 1'b0;
+    logic        hold = 1'b0;
+    logic [SLOTS-1:0] sel;
     logic        settle;
     logic        neighbour = 1'b0;
 
-    colseq #(.SLOTS(65), .SETTLE_FRAMES(12), .REQUEST_FRAMES(12)) sequencer (
-        .clk     (controls[3]),
-        .rst_n   (controls[2]),
-        .hold    (controls[1]),
+    // Clock edges and strobe changes are placed on absolute times, so the
+    // picosecond rounding of each delay does not add up over a record. The
+    // clock rises HIGH_NS before the end of each slot; the strobe changes in
+    // the middle of a slot, while the clock is low.
+    int slot = 0;
+    always begin
+        #(slot * SLOT_NS + SLOT_NS / 2 - $realtime);
+        if (slot % SLOTS == HOLD_AT)            hold = 1'b1;
+        if (slot % SLOTS == HOLD_AT + HOLD_FOR) hold = 1'b0;
+        #((slot + 1) * SLOT_NS - HIGH_NS - $realtime);
+        clk = 1'b1;
+        #(HIGH_NS);
+        clk = 1'b0;
+        slot = slot + 1;
+    end
+
+    colseq #(.SLOTS(SLOTS), .SETTLE_FRAMES(12), .REQUEST_FRAMES(12)) sequencer (
+        .clk     (clk),
+        .rst_n   (controls[1]),
+        .hold    (hold),
         .request (controls[0]),
         .sel     (sel),
         .settle  (settle)
@@ -25,9 +58,9 @@ module colseq_cosim (
 
     // The neighbour holds the column from slot 1 to slot 64 as one window.
     // The gaps between those slots would only open and close its switch on a
-    // column it already holds, and toggling it there made the run about four
-    // times longer. The gaps around slot 0 are the sequencer's own.
-    always @(posedge sel[1] or negedge sel[64])
+    // column it already holds, and each of them would cut the analog step.
+    // The gaps around slot 0 are the sequencer's own.
+    always @(posedge sel[1] or negedge sel[SLOTS-1])
         neighbour <= sel[1];
 
     // Settle leaves inverted. d_cosim gives no output before the transient,

@@ -1,6 +1,6 @@
-* record.spice - a 1 kHz tone onto the column, multiplexer cycling
+* record.spice - a 1 kHz tone onto the column, sequencer in Icarus
 *==============================================================================
-* Record bench: 65 slots at 20 kS/s, a neighbour in the other 64
+* Record bench: the column sequencer drives sel, settle and a neighbour
 *==============================================================================
 .include $ROOT/benches/fixture.spice
 .options klu
@@ -9,17 +9,50 @@
 
 .param frame=50u
 .param slot={frame/65}
-.param gap=20n
 .param edge=5n
 
 Xel    bath_rec vcm inp inn electrode_pair voff=0
 Vsig   bath_rec vcm sin(0 250u 1k 0 0 0)
 
-* this channel in slot 0, the neighbour in slots 1 to 64
-Vsel   sel_s   0  pulse(0 {vddl} {gap} {edge} {edge} {slot-gap-2*edge} {frame})
-Rsel   sel_s   sel 1k
-Vnsel  nsel_s  0  pulse(0 {vddl} {slot+gap} {edge} {edge} {frame-slot-2*gap-2*edge} {frame})
-Rnsel  nsel_s  nsel 1k
+*------------------------------------------------------------------------------
+* Sequencer inputs
+*------------------------------------------------------------------------------
+* The array's slot clock and frame strobe run inside the Verilog wrapper
+* (benches/colseq_cosim.sv); reset and request come from here. Reset lets go
+* in the middle of the second slot, before the first frame strobe.
+Vrst   rst_n   0  pwl(0 0 {1.5*slot} 0 {1.5*slot+edge} {vddl})
+Vreq   request 0  0
+
+Ain    [rst_n request] [rst_d request_d] threshold
+.model threshold adc_bridge in_low={vddl/2} in_high={vddl/2}
+
+*------------------------------------------------------------------------------
+* Column sequencer, compiled into build/ by make
+*------------------------------------------------------------------------------
+Aseq   [rst_d request_d] [settle_n sel_d nsel_d] sequencer
+* d_cosim cannot take back a step. When the Verilog changes an output inside a
+* step, d_cosim either cuts the step back to that time (and Icarus, already
+* past it, then sees time run backwards if ngspice lands short) or, when the
+* step is shorter than the output delay, sends the change out at once with
+* the delay counted from the Verilog time. A delay longer than the longest
+* step (200 ns) always takes the second way, so every select edge lags the
+* Verilog clock by the same 1 us and no step is cut. At 500 ns one run stopped
+* with a timestep too small at a select edge (design notes 1.25).
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/colseq_cosim.vvp"]
++ delay=1u
+
+*------------------------------------------------------------------------------
+* Select and settle drivers on vddl
+*------------------------------------------------------------------------------
+* Settle arrives inverted and its driver inverts it back, so the operating
+* point, which sees every d_cosim output at 0, has settle asserted.
+Aset   [settle_n] [settle_q] inverting
+.model inverting dac_bridge out_low={vddl} out_high=0 t_rise={edge} t_fall={edge}
+Asel   [sel_d nsel_d] [sel_q nsel_q] driver
+.model driver dac_bridge out_low=0 out_high={vddl} t_rise={edge} t_fall={edge}
+Rsettle settle_q settle 1k
+Rsel    sel_q    sel    1k
+Rnsel   nsel_q   nsel   1k
 
 * neighbour channel's output at the far end of the 1 Vpp range
 Vnb    nb_s    0  1.3
@@ -30,8 +63,18 @@ XNB    nb out nsel vdd vddl 0 colsw
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is in
+* it, which multiplies the analog steps. Keep the default of the other benches.
+set xtrtol=7
+
+* The sequencer drives settle, so the fixture's own settle source is cut off.
+alter @rset[resistance] = 1e12
+
+* Settle ends 12 frames after the first token (near 0.61 ms). The record takes
+* 40 windows from 1 ms after that.
 save v(out) v(bath_rec) v(vcm) v(sel) v(settle)
-tran 10n 3.1m 0 200n
+tran 10n 3.65m 0 200n
 let src = v(bath_rec) - v(vcm)
 wrdata record.dat src v(out) v(sel) v(settle)
 rusage time

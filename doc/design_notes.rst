@@ -207,6 +207,23 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     that run's AC tables, every stage at every corner is within 0.019, and the fitted
     band-pass poles moved by less than 0.1%.
 
+1.25 Record bench with the sequencer in d_cosim (record bench, tt)
+    The first d_cosim record took the slot clock and the frame strobe from SPICE pulse sources
+    through an adc_bridge. Each of the 65 slots a frame then put four breakpoints into the
+    analog run, and the record took 870 to 1200 s of CPU a corner against about 200 s for
+    the same record from pulse sources, so it ran at tt alone. A digital clock (d_osc) halved
+    the steps, but Icarus reported time running backwards. Fix: the clock and the strobe are
+    made by Verilog delays in the wrapper, and SPICE sends only reset and request. With the
+    default output delay of 1 ns, d_cosim cut the analog step back to each select change that
+    Icarus had already passed, ngspice at times landed short of it, and Icarus again saw time
+    reversed (23 times in 1.4 ms at tt). With a delay above the longest step (200 ns) d_cosim
+    sends each change at once, counted from the Verilog time, so every edge lags the clock by
+    the same delay. At 500 ns the run stopped at 2.56 ms with a timestep too small at the end
+    of a select edge, in the 51st frame only; the cause inside ngspice was not traced. At
+    400 ns and 1 us the run went through, and 1 us was taken. The record now runs at every
+    corner in 174 to 187 s of CPU (``signoff sim`` of the record bench at the five corners),
+    and judges the record rows.
+
 2 Simulation checks
 -------------------
 

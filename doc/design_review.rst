@@ -121,8 +121,8 @@ five corners of the specification unless the row says otherwise.
    * - DR15
      - Simulating the 1.3 MHz slot clock with a transistor sequencer costs too much CPU time.
      - minor
-     - The record bench drives this channel's select and one neighbour's; the sequencer is to
-       act through d_cosim once built (pending).
+     - The record bench drives this channel's select and one neighbour's from the sequencer,
+       which runs in Icarus through d_cosim with its clock made inside the Verilog.
      - record bench run time in the closing note
    * - R1
      - A PMOS Miller pair with its inputs at the follower output (1.9 V or more) has no room
