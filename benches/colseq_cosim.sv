@@ -20,7 +20,7 @@ module colseq_cosim #(
     parameter int  HOLD_FOR = 4         // strobe length, slots
 ) (
     input  logic [1:0] controls,        // {rst_n, request}
-    output logic [2:0] selects          // {settle_n, sel[0], neighbour}
+    output logic [3:0] selects          // {settle_n, sel[0], neighbour, inshort}
 );
 
     localparam real SLOT_NS = FRAME_NS / SLOTS;
@@ -29,6 +29,7 @@ module colseq_cosim #(
     logic        hold = 1'b0;
     logic [SLOTS-1:0] sel;
     logic        settle;
+    logic        inshort;
     logic        neighbour = 1'b0;
 
     // Clock edges and strobe changes are placed on absolute times, so the
@@ -47,13 +48,14 @@ module colseq_cosim #(
         slot = slot + 1;
     end
 
-    colseq #(.SLOTS(SLOTS), .SETTLE_FRAMES(12), .REQUEST_FRAMES(12)) sequencer (
+    colseq #(.SLOTS(SLOTS)) sequencer (
         .clk     (clk),
         .rst_n   (controls[1]),
         .hold    (hold),
         .request (controls[0]),
         .sel     (sel),
-        .settle  (settle)
+        .settle  (settle),
+        .inshort (inshort)
     );
 
     // The neighbour holds the column from slot 1 to slot 64 as one window.
@@ -66,6 +68,6 @@ module colseq_cosim #(
     // Settle leaves inverted. d_cosim gives no output before the transient,
     // so its nodes read 0 in the operating point, and the inverting driver
     // then holds settle asserted there, as reset does from time 0.
-    assign selects = {~settle, sel[0], neighbour};
+    assign selects = {~settle, sel[0], neighbour, inshort};
 
 endmodule

@@ -29,6 +29,10 @@ Rbath  vcm_s   vcm     100
 Vset   settle_s 0      dc 0 pwl(0 {vddl} 10u {vddl} 10.005u 0)
 Rset   settle_s settle 1k
 
+* The power-up input short is open unless a bench drives it.
+Vinsh  inshort_s 0     dc 0 pwl(0 0 1 0)
+Rinsh  inshort_s inshort 1k
+
 * bench currents: V/R of a kit rhigh where gain rides on them
 Xipre  ipre    vddb 0  vrbias vref=0.3535
 Xisf   isf     vddb    ibias  idc=2u
@@ -39,5 +43,5 @@ Xifil  ifiltr  vddb    ibias  idc=4u
 Xiout  iout    vddb 0  vrbias vref=0.2828
 
 * channel and the column: 5 pF and the rest of the column
-XCH    inp inn vcm out sel settle vdd vddl 0 ipre isf ics ilf ihf ifiltr iout channel
+XCH    inp inn vcm out sel settle inshort vdd vddl 0 ipre isf ics ilf ihf ifiltr iout channel
 Ccol   out     0       5p

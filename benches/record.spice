@@ -29,30 +29,32 @@ Ain    [rst_n request] [rst_d request_d] threshold
 *------------------------------------------------------------------------------
 * Column sequencer, compiled into build/ by make
 *------------------------------------------------------------------------------
-Aseq   [rst_d request_d] [settle_n sel_d nsel_d] sequencer
+Aseq   [rst_d request_d] [settle_n sel_d nsel_d short_d] sequencer
 * d_cosim cannot take back a step. When the Verilog changes an output inside a
 * step, d_cosim either cuts the step back to that time (and Icarus, already
 * past it, then sees time run backwards if ngspice lands short) or, when the
 * step is shorter than the output delay, sends the change out at once with
 * the delay counted from the Verilog time. A delay longer than the longest
 * step (200 ns) always takes the second way, so every select edge lags the
-* Verilog clock by the same 1 us and no step is cut. At 500 ns one run stopped
-* with a timestep too small at a select edge (design notes 1.25).
+* Verilog clock by the same 1.1 us and no step is cut. ngspice still stops some
+* runs with a timestep too small at a select edge, so measure/record_run.py
+* runs the deck again with a delay of 1.2 or 1.3 us (design notes 1.25).
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/colseq_cosim.vvp"]
-+ delay=1u
++ delay=1.1u
 
 *------------------------------------------------------------------------------
-* Select and settle drivers on vddl
+* Select, settle and short drivers on vddl
 *------------------------------------------------------------------------------
 * Settle arrives inverted and its driver inverts it back, so the operating
 * point, which sees every d_cosim output at 0, has settle asserted.
 Aset   [settle_n] [settle_q] inverting
 .model inverting dac_bridge out_low={vddl} out_high=0 t_rise={edge} t_fall={edge}
-Asel   [sel_d nsel_d] [sel_q nsel_q] driver
+Asel   [sel_d nsel_d short_d] [sel_q nsel_q short_q] driver
 .model driver dac_bridge out_low=0 out_high={vddl} t_rise={edge} t_fall={edge}
 Rsettle settle_q settle 1k
 Rsel    sel_q    sel    1k
 Rnsel   nsel_q   nsel   1k
+Rshort  short_q  inshort 1k
 
 * neighbour channel's output at the far end of the 1 Vpp range
 Vnb    nb_s    0  1.3
@@ -68,13 +70,15 @@ set wr_vecnames
 * it, which multiplies the analog steps. Keep the default of the other benches.
 set xtrtol=7
 
-* The sequencer drives settle, so the fixture's own settle source is cut off.
+* The sequencer drives settle and the input short, so the fixture's own
+* sources are cut off.
 alter @rset[resistance] = 1e12
+alter @rinsh[resistance] = 1e12
 
-* Settle ends 12 frames after the first token (near 0.61 ms). The record takes
+* Settle ends one frame after the first token (near 57 us). The record takes
 * 40 windows from 1 ms after that.
 save v(out) v(bath_rec) v(vcm) v(sel) v(settle)
-tran 10n 3.65m 0 200n
+tran 10n 3.1m 0 200n
 let src = v(bath_rec) - v(vcm)
 wrdata record.dat src v(out) v(sel) v(settle)
 rusage time

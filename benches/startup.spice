@@ -42,19 +42,23 @@ set column_op = "$&level"
 * so the bath and the electrodes sit at 1.3 V and every capacitor is at rest.
 * With uic the input gates would start at 0 V and charge through the electrodes
 * in the first step. The sequencer leaves reset at the ramp's end and holds
-* settle for the frames below, and settle follows vddl up.
+* settle for one whole frame, and the input short until 17 slots (13 us) before
+* that. Both follow vddl up.
 let supply = @vdd[dc]
 set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
-let frames = 12
+let frames = 1
 let release = 10u + frames*50u
 let released = release + 5n
+let opened = release - 17*50u/65
+let openedd = opened + 5n
 alter @vdd[dc] = 0
 alter @vddl[dc] = 0
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
 alter @vset[pwl] = [ 0 0 10u $vddl_param $&release $vddl_param $&released 0 ]
+alter @vinsh[pwl] = [ 0 0 10u $vddl_param $&opened $vddl_param $&openedd 0 ]
 save time i(vdd) v(inp) v(inn) v(xch.xpa.mid) v(xch.xpa.cmdrive) v(xch.xoa.mid) v(xch.xoa.ediode) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(out)
 tran 0.1u 1m 0 0.2u
 

@@ -2,10 +2,10 @@
 *==============================================================================
 * Channel: preamplifier to column line
 *==============================================================================
-.subckt channel inp inn vcm out sel settle vdd vddl vss ipre isf ics ilf ihf ifiltr iout
+.subckt channel inp inn vcm out sel settle inshort vdd vddl vss ipre isf ics ilf ihf ifiltr iout
 
 * signal chain
-XPA   inp     inn     pa_out  vdd vss ipre                 preamp
+XPA   inp     inn     pa_out  vdd vss ipre short           preamp
 XSF   pa_out  cs_out  clamp  vdd vss isf ics               sfcs
 XBP1  cs_out  bp1_out clampb vdd vss ilf ihf ifiltr        bandpass
 XBP2  bp1_out bp2_out clampb vdd vss ilf ihf ifiltr        bandpass
@@ -14,6 +14,9 @@ XSW   oa_out  out     sel vdd vddl vss                     colsw
 
 * settle clamps on every coupling node
 XSD   settle  clamp   clampb vdd vddl vss                  settledrv
+
+* power-up input short, through the same level shifter
+XSH   inshort short   shortb vdd vddl vss                  settledrv
 
 * electrode leads under the passivation, to the bath
 XCinp inp     vcm     cparasitic c=0.8p

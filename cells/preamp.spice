@@ -2,7 +2,7 @@
 * preamp.spice - degenerated PMOS preamplifier, common-mode loop
 *==============================================================================
 
-.subckt preamp inp inn out vdd vss ipre
+.subckt preamp inp inn out vdd vss ipre short
 
 *------------------------------------------------------------------------------
 * Bias from ipre
@@ -28,6 +28,11 @@ XMinp   dp    inp   sp    sp   sg13_hv_pmos w=800u l=2u ng=40   $ 1600 um2 for f
 XMinn   out   inn   sn    sn   sg13_hv_pmos w=800u l=2u ng=40   $ 1600 um2 for flicker
 XRSp    tail  sp    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V at 20 uA
 XRSn    tail  sn    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V at 20 uA
+
+* The inputs are joined from reset until just before settle is first
+* released, so the pair's gate charge at power-up goes into both electrodes
+* alike instead of kicking the recording electrode alone by 41 mV.
+XMsh    inp   short inn   vss sg13_hv_nmos w=1u   l=0.5u ng=1   $ power-up input short
 
 XRLp    dp    mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
 XRLn    out   mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
@@ -70,5 +75,18 @@ XRcmo   scmo  vss   vss   rhigh w=1u  l=176.5u b=0              $ 250k
 * near its crossing.
 XRz     cmdrive cz  vss   rhigh w=1u  l=201.7u b=0              $ Rz 286k
 XCi     cz    vss   cap_cmim w=96.6u l=96.6u                      $ Ci 14 pF, zero near 40 kHz
+
+*------------------------------------------------------------------------------
+* Integrator start
+*------------------------------------------------------------------------------
+* While the inputs are joined, Ci is held at a copy of a trim device at its
+* balance current. Left to start from 0 V, the error amplifier slewed Ci for
+* 30 us at ss_cold with the drains at the rail, and the PA was still moving
+* when settle released the SFCS.
+XMrps   rep   pbias srps  vdd sg13_hv_pmos w=20u  l=10u ng=2    $ 1 unit, 2 uA
+XRrps   vdd   srps  vss   rhigh w=2u  l=144.1u b=0              $ 100k
+XMrpn   rep   rep   srpn  vss sg13_hv_nmos w=20u  l=10u ng=2    $ trim device copy
+XRrpn   srpn  vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, as XRtrimp
+XMcz    cz    short rep   vss sg13_hv_nmos w=0.5u l=0.5u ng=1   $ start switch
 
 .ends preamp

@@ -37,7 +37,7 @@ XCc     in    gate  cap_cmim w=51.5u l=51.5u                      $ Cc 4 pF
 * gmin stepping leaves it at cold corners, is pulled back along a diode curve.
 XMpr1   vb    gate  gate  vb   sg13_hv_pmos w=1u  l=2u   ng=1   $ on for gate below VB
 XMpr2   gate  vb    vb    vb   sg13_hv_pmos w=1u  l=2u   ng=1   $ on for gate above VB
-XMset   gate  clamp vb    vss  sg13_hv_nmos w=0.5u l=0.5u ng=1  $ settle switch; the node rests near 0.85 V, too low for a PMOS
+XMset   gate  clamp vb    vb   sg13_hv_nmos w=0.5u l=0.5u ng=1  $ settle switch in a p-well on vb, so no junction leaks; 0.85 V is too low for a PMOS
 
 *------------------------------------------------------------------------------
 * Common-source leg

@@ -219,10 +219,54 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     reversed (23 times in 1.4 ms at tt). With a delay above the longest step (200 ns) d_cosim
     sends each change at once, counted from the Verilog time, so every edge lags the clock by
     the same delay. At 500 ns the run stopped at 2.56 ms with a timestep too small at the end
-    of a select edge, in the 51st frame only; the cause inside ngspice was not traced. At
-    400 ns and 1 us the run went through, and 1 us was taken. The record now runs at every
-    corner in 174 to 187 s of CPU (``signoff sim`` of the record bench at the five corners),
-    and judges the record rows.
+    of a select edge, in the 51st frame only. At 400 ns and 1 us the run went through, and
+    1 us was taken, which ran the five corners in 174 to 187 s of CPU each. After the input
+    short went in, the 1 us run at tt stopped the same way at 2.607 ms, and with a 100 ns
+    longest step at 1.106 ms, each time with a timestep of one rounding unit. ngspice's
+    transient loop takes a rejected step back by subtracting it from the time, which can
+    leave the time one rounding unit short of a pending event, and the event then forces
+    a step of that size. This reading of the loop was not confirmed by a debug build. The
+    same deck at tt ran through with a delay of 1.1 us and with 4 ns edges. Fix: the delay
+    is 1.1 us, and the record bench is a command (``measure/record_run.py``) that runs the
+    deck and, if ngspice stops it with a timestep too small, runs it again with a delay of
+    1.2 us and then 1.3 us, and prints how many runs it took. Any other failure, or three
+    stopped runs, fails the bench.
+
+1.26 Start-up after power-up (channel, all five corners)
+    The row asks that supply current, both common-mode loops, the CS output, both band-pass
+    outputs and the column settle within 100 us of the ramp's start. Three attempts missed
+    it (1000 us not settled at four corners, 671 us at ff_hot): settle held for twelve
+    frames; a switch across the inputs under settle, released one frame after the ramp
+    (128 us at tt, but it stored the electrodes' half-cell offset difference on their double
+    layers after every settle pulse, design notes 1.17); and the faster common-mode
+    integrator of design notes 1.18. The startup bench at the five corners
+    (``signoff sim signoff/channel.toml startup``, with the bench's timing edited for each
+    trial) then showed four causes, each fixed in turn.
+
+    1. The input pair's gate charge kicks the recording electrode by 41 mV, which decays
+       over 0.16 s. The sequencer now drives a third output, ``inshort``, asserted from reset
+       only, and each channel joins its inputs through a small NMOS while it is asserted,
+       so the kick is common mode (0.003 to 0.02 mV left). A request never asserts it.
+    2. Settle released after one frame left the outputs 14 to 20 mV off for up to 70 us.
+       The drawn stage's settle gate line ran in the middle of the bus, beside y and out,
+       and coupled 15 and 19 fF into them. It now runs at the outer edge of the bus, beside
+       vss, and the release step is gone from the band-pass outputs.
+    3. At ss_cold the CS output sat 49 mV off its operating point after release, because
+       the SFCS settle switch leaked from its drain to the substrate, so the clamped gate
+       differed from the released one. The switch now sits in a p-well on VB.
+    4. At ss_cold the preamplifier's error amplifier slewed Ci from 0 V for 30 us with the
+       drains at the rail, and the PA was still moving when settle let the SFCS go. Splitting
+       Ci between vss and vdd started it near its rest and met the row, but cut the 1 kHz
+       supply rejection from 69.5 to 60.5 dB at ss_cold, so it was not kept. Ci is instead
+       held at a copy of a trim device at its balance current while ``inshort`` is asserted.
+       Released 7 slots before settle, the loop had too little time to remove the copy's
+       error of 2 to 4 mV (CS output 15 mV off at tt and ff). Released 26 or 40 slots
+       before, the PA was not settled at ss_cold. Released 14, 17 and 20 slots before, the
+       row was met at every corner, with the column at most 16.1, 13.3 and 16.5 mV off its
+       operating point after 70 us against its 20 mV window. 17 slots (13 us) was taken.
+
+    Settle now ends one whole frame after reset. The row reads 60.5 to 61.0 us at the five
+    corners with the schematic blocks and the drawn band-pass stage.
 
 2 Simulation checks
 -------------------
@@ -240,26 +284,5 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
 3 Open rows
 -----------
 
-The rows below are still missed. Each attempt is listed with the run that showed its result.
-
-3.1 startup
-    The row asks that supply current, both common-mode loops and the signal path settle within
-    100 us of the ramp's start. The clean-clone run gives 1000 us (not settled) at tt, ss_cold,
-    ss_hot and ff_cold and 671 us at ff_hot. Supply current, the OA loop and the PA
-    common-mode level settle in 60, 8 and 36 us at tt; the preamplifier output does not,
-    because the input pair's gate charge kicks the recording electrode by 41 mV at power-up,
-    and that decays with Rct Cdl (0.16 s) on the electrode itself.
-
-    1. Settle held for twelve frames after the ramp (startup bench, tt to ff_hot, helper
-       branch runs): 610 to 1000 us.
-    2. A switch across the inputs while settling, released one frame after the ramp, with
-       XSO and the faster common-mode integrator (``signoff sim`` at tt): 128 us, the kick
-       made common (0.005 mV). Rejected, because it stores the electrode offset on Cdl
-       (design notes 1.17).
-    3. The preamplifier's common-mode integrator sped up (Ci 14 pF): the PA settles by 50 us,
-       but the kick remains, so the row is unchanged.
-
-    A fix must keep the gate charge off the recording electrode's double layer, for example
-    a smaller input pair (at the cost of flicker noise) or a power-up order in which the
-    electrodes are connected after the channel is biased.
-
+No row is missed. The start-up row, missed after three attempts, was met by the fourth
+(design notes 1.26).

@@ -27,7 +27,7 @@ set_timing_derate -late  -net_delay  1.05
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [get_ports sel*]
-set_load 0.20 [get_ports settle]
+set_load 0.20 [get_ports {settle inshort}]
 set_max_fanout 8 [current_design]
 
 # ---------------------------------------------------------------------------

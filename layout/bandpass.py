@@ -71,6 +71,9 @@ RK_W, RK_L = 0.5, 98
 
 PORTS = ["in", "out", "clampb", "vdd", "vss", "ilf", "ihf", "ifiltr"]
 
+# The one net with a full-swing edge, drawn at the outer edge of the bus
+EDGE = "clampb"
+
 # Nets whose capacitance counts: the Miller inputs and the coupling node get an
 # empty track on each side in every channel and on the bus.
 QUIET = ["x", "y", "g"]
@@ -406,6 +409,10 @@ for _, well, _, rows in plan:
 for net in RK_NODES[0], RK_NODES[-1]:
     uses[net] = uses.get(net, 0) + 1
 bus = [net for net in uses if uses[net] > 1 or net in PORTS]
+# The settle gate line swings 3.3 V at each release. In the middle of the bus it
+# ran beside y and out and coupled 15 and 19 fF into them, which stepped the
+# output by 14 mV at release. At the outer edge it has vss alone beside it.
+bus.sort(key=lambda net: net != EDGE)
 missing = [port for port in PORTS if port not in uses]
 if missing:
     raise SystemExit(f"bandpass.py: ports on no device: {missing}")

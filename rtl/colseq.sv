@@ -6,15 +6,17 @@
 
 module colseq #(
     parameter int SLOTS          = 65,  // 64 channels, then the shared dummy reference channel
-    parameter int SETTLE_FRAMES  = 12,  // settle held this many frames after reset
-    parameter int REQUEST_FRAMES = 12   // settle pulse length on a request
+    parameter int SETTLE_FRAMES  = 1,   // settle held this many frames after reset
+    parameter int REQUEST_FRAMES = 12,  // settle pulse length on a request
+    parameter int SHORT_LEAD     = 17   // inshort released this many slots before settle
 ) (
     input  logic             clk,      // slot clock, 65 slots x 20 kS/s = 1.3 MHz
     input  logic             rst_n,    // asynchronous reset, active low
     input  logic             hold,     // frame start from the array controller
     input  logic             request,  // settle request, e.g. after a stimulation pulse
     output logic [SLOTS-1:0] sel,      // one column-select line a slot, sel[0] = channel 0
-    output logic             settle    // to every channel's settle input
+    output logic             settle,   // to every channel's settle input
+    output logic             inshort   // to every channel's input short, after reset only
 );
 
     localparam int MOST_FRAMES  = (SETTLE_FRAMES > REQUEST_FRAMES) ? SETTLE_FRAMES : REQUEST_FRAMES;
@@ -29,6 +31,7 @@ module colseq #(
     logic [SLOTS-1:0]      token;
     logic [SLOTS-1:0]      token_copy;
     logic                  frame_end;
+    logic                  short_end;
     logic                  frame_whole;
     logic [COUNT_BITS-1:0] frames_left;
 
@@ -99,5 +102,21 @@ module colseq #(
             if (launch)       frame_whole <= 1'b1;
             else if (restart) frame_whole <= 1'b0;
         end
+
+    // ---------------------------------------------------------------------------
+    // Input short
+    // ---------------------------------------------------------------------------
+    // Falls SHORT_LEAD slots before settle in the last frame of the count, which
+    // gives the preamplifier's common-mode loop time to settle once its
+    // integrator is let go. A request never closes it again, because each
+    // closing would store the electrodes' half-cell offset difference on their
+    // double layers.
+    assign short_end = token[SLOTS-1-SHORT_LEAD];
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            inshort <= 1'b1;
+        else if (short_end && frame_whole && settle && frames_left == 1 && !restart)
+            inshort <= 1'b0;
 
 endmodule

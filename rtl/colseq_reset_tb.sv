@@ -20,6 +20,7 @@ module colseq_reset_tb #(
     logic             request = 1'bz;
     logic [SLOTS-1:0] sel;
     logic             settle;
+    logic             inshort;
 
     int unknown_outputs = 0;
     int samples         = 0;
@@ -33,7 +34,8 @@ module colseq_reset_tb #(
         .hold    (hold),
         .request (request),
         .sel     (sel),
-        .settle  (settle)
+        .settle  (settle),
+        .inshort (inshort)
     );
 
     always begin
@@ -55,8 +57,9 @@ module colseq_reset_tb #(
         foreach (sel[i])
             if ($isunknown(sel[i])) unknown++;
         if ($isunknown(settle)) unknown++;
+        if ($isunknown(inshort)) unknown++;
         if (unknown != 0 && unknown_outputs < PRINTED)
-            $display("UNKNOWN %t: sel %b settle %b", $realtime, sel, settle);
+            $display("UNKNOWN %t: sel %b settle %b inshort %b", $realtime, sel, settle, inshort);
         unknown_outputs += unknown;
         samples++;
     endtask

@@ -6,8 +6,9 @@
 
 module colseq_tb #(
     parameter int SLOTS          = 65,
-    parameter int SETTLE_FRAMES  = 12,
-    parameter int REQUEST_FRAMES = 12
+    parameter int SETTLE_FRAMES  = 1,
+    parameter int REQUEST_FRAMES = 12,
+    parameter int SHORT_LEAD     = 17
 );
 
     // 65 slots at 20 kS/s, with a short high time to show the gap
@@ -23,20 +24,23 @@ module colseq_tb #(
     logic             request = 1'b0;
     logic [SLOTS-1:0] sel;
     logic             settle;
+    logic             inshort;
 
     int failures = 0;
 
     colseq #(
         .SLOTS          (SLOTS),
         .SETTLE_FRAMES  (SETTLE_FRAMES),
-        .REQUEST_FRAMES (REQUEST_FRAMES)
+        .REQUEST_FRAMES (REQUEST_FRAMES),
+        .SHORT_LEAD     (SHORT_LEAD)
     ) dut (
         .clk     (clk),
         .rst_n   (rst_n),
         .hold    (hold),
         .request (request),
         .sel     (sel),
-        .settle  (settle)
+        .settle  (settle),
+        .inshort (inshort)
     );
 
     always begin
@@ -70,6 +74,8 @@ module colseq_tb #(
     int  frames_owed;
     bit  frame_is_whole;
     bit  owed_from_request;
+    bit  expected_short;
+    int  short_fell_at;      // rising edge of the short's release, -1 if settle need not follow it
 
     // scenarios reached
     bit  released_after_reset;
@@ -81,11 +87,16 @@ module colseq_tb #(
     bit  restart_after_reset;
     bit  launch_at_frame_end;
     bit  launch_mid_frame;
+    bit  short_released_after_reset;
+    bit  short_released_after_request;
+    bit  restart_at_short_release;
+    bit  restart_while_open;
 
     always @(posedge clk or negedge rst_n) begin : model
         bit launch;
         bit restart;
         bit frame_ends;
+        bit short_due;
 
         if (!rst_n) begin
             edges_since_release = 0;
@@ -99,6 +110,8 @@ module colseq_tb #(
             frames_owed         = SETTLE_FRAMES;
             owed_from_request   = 1'b0;
             frame_is_whole      = 1'b0;
+            expected_short      = 1'b1;
+            short_fell_at       = -1;
         end else if (edges_since_release < RELEASE_EDGES) begin
             edges_since_release++;
         end else begin
@@ -117,6 +130,19 @@ module colseq_tb #(
             if (launch && frame_ends)                  launch_at_frame_end    = 1'b1;
             if (launch && slot >= 0 && !frame_ends)    launch_mid_frame       = 1'b1;
 
+            // input short, judged on the count before this edge
+            short_due = expected_short && expected_settle && frame_is_whole
+                        && slot == SLOTS - 1 - SHORT_LEAD && frames_read == frames_owed - 1;
+            if (restart && short_due)               restart_at_short_release = 1'b1;
+            if (restart && !expected_short)         restart_while_open       = 1'b1;
+            if (restart || (launch && !frame_ends)) short_fell_at            = -1;
+            if (short_due && !restart) begin
+                expected_short = 1'b0;
+                short_fell_at  = edges_since_release;
+                if (owed_from_request) short_released_after_request = 1'b1;
+                else                   short_released_after_reset   = 1'b1;
+            end
+
             // settle count
             if (frame_ends && frame_is_whole && expected_settle)
                 frames_read++;
@@ -129,6 +155,10 @@ module colseq_tb #(
                 expected_settle = 1'b0;
                 if (owed_from_request) released_after_request = 1'b1;
                 else                   released_after_reset   = 1'b1;
+                if (short_fell_at >= 0 && edges_since_release - short_fell_at != SHORT_LEAD)
+                    fail($sformatf("inshort fell %0d edges before settle, expected %0d",
+                                   edges_since_release - short_fell_at, SHORT_LEAD));
+                short_fell_at = -1;
             end
 
             // token
@@ -166,6 +196,8 @@ module colseq_tb #(
                            sel, expected_sel, slot, high_phase ? "high" : "low"));
         if (settle !== expected_settle)
             fail($sformatf("settle %b, expected %b", settle, expected_settle));
+        if (inshort !== expected_short)
+            fail($sformatf("inshort %b, expected %b", inshort, expected_short));
     endtask
 
     bit checking = 1'b0;
@@ -212,6 +244,11 @@ module colseq_tb #(
         if ($realtime != last_rise && $realtime != last_reset)
             fail("settle changed away from a rising edge or reset");
         settle_before = settle;
+    end
+
+    always @(inshort) if (checking) begin
+        if ($realtime != last_rise && $realtime != last_reset)
+            fail("inshort changed away from a rising edge or reset");
     end
 
     // =========================================================================
@@ -327,6 +364,20 @@ module colseq_tb #(
         request = 1'b0;
         next_edges(SLOTS);
 
+        // reset, then a restart on the edge that would release the short
+        rst_n = 1'b0;
+        next_edges(2);
+        rst_n = 1'b1;
+        next_edges(4);
+        for (int frame = 0; frame < SETTLE_FRAMES - 1; frame++)
+            frame_then_gap(2);
+        pulse_hold(3);
+        wait_slot(SLOTS - 3 - SHORT_LEAD);
+        pulse_request(2);
+        wait_slot(-1);
+        for (int frame = 0; frame < REQUEST_FRAMES + 1; frame++)
+            frame_then_gap(2);
+
         // scenarios that must have been reached
         if (!released_after_reset)   fail("settle never released after reset");
         if (!released_after_request) fail("settle never released after a request");
@@ -337,6 +388,10 @@ module colseq_tb #(
         if (!restart_after_reset)    fail("no restart from a request held through reset");
         if (!launch_at_frame_end)    fail("no launch on a frame's last edge");
         if (!launch_mid_frame)       fail("no launch in mid frame");
+        if (!short_released_after_reset)   fail("inshort never released after reset");
+        if (!short_released_after_request) fail("inshort never released after a restarted count");
+        if (!restart_at_short_release)     fail("no restart on the edge that releases inshort");
+        if (!restart_while_open)           fail("no restart with inshort released");
 
         $display("failures = %0d", failures);
         $finish;

@@ -33,7 +33,7 @@ run() {
 # ---------------------------------------------------------------------------
 # The short run uses unequal frame counts, so a swapped parameter shows.
 run colseq_tb       sequence       ""
-run colseq_tb       sequence_short "-Pcolseq_tb.SLOTS=9 -Pcolseq_tb.SETTLE_FRAMES=3 -Pcolseq_tb.REQUEST_FRAMES=2"
+run colseq_tb       sequence_short "-Pcolseq_tb.SLOTS=9 -Pcolseq_tb.SETTLE_FRAMES=3 -Pcolseq_tb.REQUEST_FRAMES=2 -Pcolseq_tb.SHORT_LEAD=2"
 run colseq_reset_tb reset          ""
 
 grep -h "^FAIL\|^UNKNOWN" "$out"/*.log | head -40 >&2 || true

@@ -11,7 +11,7 @@ Vbath  vcm     0       1.3
 Vsweep inp     vcm     0
 Vinn   inn     vcm     0
 Xipre  ipre    vdd 0   vrbias vref=0.3535
-XPA    inp     inn     out vdd 0 ipre preamp
+XPA    inp     inn     out vdd 0 ipre 0 preamp
 
 * the next stage's coupling capacitor carries no DC, so the output is unloaded here
 .control

@@ -1,0 +1,87 @@
+# ==============================================================================
+# measure/record_run.py - record bench with the sequencer in d_cosim
+# ==============================================================================
+"""Runs benches/record.spice at the corner of $SIGNOFF_HEADER and measures it.
+
+ngspice at times stops the record with a timestep of one rounding unit at a select edge,
+after a rejected step leaves its time a rounding unit short of an event from d_cosim. The
+same deck then runs through with another output delay, so a stopped run is repeated with
+the next delay in DELAYS, and the number of runs is printed. Any other failure ends the
+bench at once.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import post_record
+from .decks import ROOT, fixture, simulate
+from .waves import MeasureError, emit
+
+DECK = ROOT / "benches" / "record.spice"
+DELAY = "delay=1.1u"
+DELAYS = ("1.1u", "1.2u", "1.3u")
+STOPPED = "Timestep too small"
+
+
+def deck(header, netlist, delay, source=DECK):
+    """The record deck on the corner's cells, with the given d_cosim output delay."""
+    lines = Path(source).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include $ROOT/benches/fixture.spice"):
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
+    if text.count(DELAY) != 1:
+        raise MeasureError(f"{Path(source).name}: no single '{DELAY}' for the output delay")
+    return text.replace(DELAY, f"delay={delay}")
+
+
+def stopped(log):
+    """True for a run that ngspice stopped with its timestep at a rounding unit."""
+    return STOPPED in log
+
+
+def run(folder, text):
+    """One run of the deck. False if it stopped with a timestep too small."""
+    product = folder / "record.dat"
+    product.unlink(missing_ok=True)
+    deck_path = folder / "run.sp"
+    deck_path.write_text(text)
+    try:
+        simulate(folder, deck_path, product.name)
+    except MeasureError:
+        if stopped((folder / "run.log").read_text(errors="replace")):
+            return False
+        raise
+    return not stopped((folder / "run.log").read_text(errors="replace"))
+
+
+def main():
+    begin = time.perf_counter()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"bench environment incomplete: {error}") from error
+
+    for number, delay in enumerate(DELAYS, start=1):
+        if run(folder, deck(header, netlist, delay)):
+            break
+        (folder / "run.log").rename(folder / f"stopped_{number}.log")
+    else:
+        raise MeasureError(f"every run stopped with a timestep too small ({len(DELAYS)} delays)")
+
+    post_record.main(folder)
+    emit("runs", float(number))
+    emit("run_s", time.perf_counter() - begin)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        sys.exit(f"record: {error}")

@@ -24,13 +24,16 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 | BP | `cells/bandpass.spice` | Miller band-pass stage: Clf multiplied by an NMOS-input amplifier, pseudo-resistors whose gates follow the signal through NMOS followers in isolated p-wells; drawn in `layout/bandpass.py` |
 | OA | `cells/outamp.spice` | AC-coupled follower and replica, degenerated PMOS pair with common-mode loop, output follower |
 | CSW | `cells/colsw.spice` | HV transmission gate onto the column and a level shifter from the 1.2 V select |
-| SD | `cells/settledrv.spice` | level shifter from the 1.2 V `settle` to the clamp lines of the settle switches |
+| SD | `cells/settledrv.spice` | level shifter from the 1.2 V `settle` (and, in a second instance, `inshort`) to the switch gates |
 | channel | `cells/channel.spice` | the blocks with estimated wire loads between the schematic blocks |
 
 While `settle` is asserted, switches hold every coupling node at its bias and both Miller inputs
 of each band-pass stage at the follower output, and short RK, so the channel recovers within
-milliseconds from power-up or an electrode-offset step. The column sequencer holds it for 12 frames
-(600 us) after reset and for a 12-frame pulse on request.
+milliseconds from power-up or an electrode-offset step. The column sequencer holds it for one
+frame after reset and for a 12-frame pulse (600 us) on request. From reset until 17 slots before
+that first release it also asserts `inshort`, which joins the two inputs, so the input pair's gate
+charge at power-up is shared by both electrodes, and holds the preamplifier's common-mode
+integrator near its rest.
 
 ## 2 Results
 
