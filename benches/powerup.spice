@@ -21,15 +21,19 @@ set vdd_param = "$&supply"
 let supply = @vddl[dc]
 set vddl_param = "$&supply"
 
-* settle follows vddl up and is held for twelve frames after the ramp
-let release = 10u + 12*50u
+* settle and the input short follow vddl up, as the sequencer drives them
+* after a reset at the ramp's end
+let release = 10u + 50u
 let released = release + 5n
+let opened = release - 17*50u/65
+let openedd = opened + 5n
 save time v(xch.xsf.gate) v(xch.xsf.vb) v(xch.xbp1.g) v(xch.xbp1.vb) v(xch.xbp2.g) v(xch.xbp2.vb) v(xch.xoa.gin)
 
 * each electrode offset from a cold start
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
 alter @vset[pwl] = [ 0 0 10u $vddl_param $&release $vddl_param $&released 0 ]
+alter @vinsh[pwl] = [ 0 0 10u $vddl_param $&opened $vddl_param $&openedd 0 ]
 tran 1u 20m 0 20u uic
 let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
 let last = error[length(error) - 1]
@@ -49,6 +53,7 @@ reset
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
 alter @vset[pwl] = [ 0 0 10u $vddl_param $&release $vddl_param $&released 0 ]
+alter @vinsh[pwl] = [ 0 0 10u $vddl_param $&opened $vddl_param $&openedd 0 ]
 tran 1u 20m 0 20u uic
 let error = 1e3*(v(xch.xsf.gate) - v(xch.xsf.vb))
 let last = error[length(error) - 1]

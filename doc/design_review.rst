@@ -9,7 +9,9 @@ Design review
 The plan was broken by hand calculation before any circuit was drawn, and a second reading of
 the plan and the specification added three cases (R1 to R3). The revision after the first whole
 channel (settle, supply rejection, isolated p-wells) was read once more in the same way, which
-added DR16 to DR20, and the runs of the landed channel at tt added the repairs S1 to S7. Each finding that held is listed
+added DR16 to DR20, and the runs of the landed channel at tt added the repairs S1 to S7. The
+power-up input short and the one-frame settle that met the start-up row were broken in the same
+way, in a reading kept apart from their design, which added RV1 to RV3. Each finding that held is listed
 below with the failing case, its severity, the fix taken into the circuit and the bench or run
 that shows it. No requirement was eased for any of them.
 
@@ -230,7 +232,32 @@ five corners of the specification unless the row says otherwise.
        charge (160 pF on the recording side against 1.6 nF on the reference), which decays
        with Rct Cdl (0.16 s).
      - major
-     - None yet. A switch across the inputs while settling made the kick common but stored
-       the electrode's offset on Cdl, which returned over 0.16 s after every settle pulse, so
-       it was removed. The startup row stays in ``signoff/pending``.
+     - The sequencer's ``inshort`` joins the inputs from reset only, never on a request, so
+       the kick is common (below 0.02 mV). See RV1 for what it stores.
      - startup bench (electrode_kick_mv)
+   * - RV1
+     - With a 10 mV electrode offset the power-up input short stores the offset on the
+       double layers (9.1 mV on the recording side), and it returns over 0.16 s after
+       release. At tt with -10 mV (the startup deck with the offset set, run outside CI) the
+       column leaves its 20 mV window about 0.4 ms after the ramp (58.6 mV off at 1 ms), and
+       the CS output stays out of its window for 37 to 50 s.
+     - major
+     - Not removable at power-up, because without the short the 41 mV kick returns over the
+       same 0.16 s. The datasheet states the procedure: one ``request`` about 1 s after
+       reset, which the settle bench shows recovers a 10 mV step within 2 ms. The startup
+       row is judged, like every row but the offset rows, with no electrode offset.
+     - powerup bench (coupling nodes 20 ms after a cold start at +10 and -10 mV, printed)
+   * - RV2
+     - The integrator start copy differs from the loop's balance by 1.1 to 4.0 mV over the
+       corners and by 11.7 mV (one sigma) under mismatch. The common-mode loop's slow tail
+       (4.3 us) leaves the PA output moving by about 1.6 mV when settle releases, so in two
+       of twenty seeds the CS output stays 14 to 17 mV off for seconds.
+     - minor
+     - None. The CS keeps about 1 V of headroom and the offset is not signal. A faster
+       common-mode tail would let the row hold under mismatch as well.
+     - not covered by a CI bench (start-up is not a mismatch row)
+   * - RV3
+     - The datasheet still described twelve frames, the missed row and a 0.23 s warm-up.
+     - minor
+     - Rewritten from the clean-clone run.
+     - datasheet sections 1 and 7

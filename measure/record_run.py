@@ -20,23 +20,44 @@ from .decks import ROOT, fixture, simulate
 from .waves import MeasureError, emit
 
 DECK = ROOT / "benches" / "record.spice"
+SEQUENCER = "$ROOT/build/colseq_cosim.vvp"
 DELAY = "delay=1.1u"
 DELAYS = ("1.1u", "1.2u", "1.3u")
 STOPPED = "Timestep too small"
 
 
 def deck(header, netlist, delay, source=DECK):
-    """The record deck on the corner's cells, with the given d_cosim output delay."""
+    """The record deck on the corner's cells, with the given d_cosim output delay.
+
+    ngspice lowers the case of a model's string parameters, so the compiled sequencer is
+    named by a link in the run's folder (see link_sequencer), not by its path.
+    """
     lines = Path(source).read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.startswith(".include $ROOT/benches/fixture.spice"):
             continue
+        line = line.replace(SEQUENCER, "./" + Path(SEQUENCER).name)
         body.append(line.replace("$ROOT", str(ROOT)))
     text = "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
     if text.count(DELAY) != 1:
         raise MeasureError(f"{Path(source).name}: no single '{DELAY}' for the output delay")
     return text.replace(DELAY, f"delay={delay}")
+
+
+def link_sequencer(folder):
+    """Link the compiled sequencer into the run's folder; it must exist."""
+    target = Path(SEQUENCER.replace("$ROOT", str(ROOT)))
+    if not target.is_file():
+        raise MeasureError(f"no compiled sequencer {target}; make builds it")
+    link = Path(folder) / target.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(target)
+
+
+def loaded(log):
+    """False when d_cosim ran without the sequencer, which leaves its outputs at 0."""
+    return "co-simulator" not in log and "Unable to open" not in log
 
 
 def stopped(log):
@@ -56,7 +77,10 @@ def run(folder, text):
         if stopped((folder / "run.log").read_text(errors="replace")):
             return False
         raise
-    return not stopped((folder / "run.log").read_text(errors="replace"))
+    log = (folder / "run.log").read_text(errors="replace")
+    if not loaded(log):
+        raise MeasureError("d_cosim did not load the sequencer; see run.log")
+    return not stopped(log)
 
 
 def main():
@@ -68,6 +92,7 @@ def main():
     except KeyError as error:
         raise MeasureError(f"bench environment incomplete: {error}") from error
 
+    link_sequencer(folder)
     for number, delay in enumerate(DELAYS, start=1):
         if run(folder, deck(header, netlist, delay)):
             break
