@@ -31,8 +31,11 @@ XRSn    tail  sn    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V 
 
 * The inputs are joined from reset until just before settle is first
 * released, so the pair's gate charge at power-up goes into both electrodes
-* alike instead of kicking the recording electrode alone by 41 mV.
-XMsh    inp   short inn   vss sg13_hv_nmos w=1u   l=0.5u ng=1   $ power-up input short
+* alike instead of kicking the recording electrode alone by 41 mV. The switch
+* sits in an isolated p-well whose well and ring are both on inn, so none of
+* its junctions is biased, even while vdd is still low. With its body on vss
+* the transient benches took twice as long.
+XMsh    inp   short inn   inn sg13_hv_nmos w=0.5u l=0.5u ng=1   $ power-up input short, minimum size
 
 XRLp    dp    mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
 XRLn    out   mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
@@ -80,13 +83,16 @@ XCi     cz    vss   cap_cmim w=96.6u l=96.6u                      $ Ci 14 pF, ze
 * Integrator start
 *------------------------------------------------------------------------------
 * While the inputs are joined, Ci is held at a copy of a trim device at its
-* balance current. Left to start from 0 V, the error amplifier slewed Ci for
-* 30 us at ss_cold with the drains at the rail, and the PA was still moving
-* when settle released the SFCS.
+* balance current, and the error amplifier still moves cmdrive through Rz.
+* Left to start from 0 V, it slewed Ci for 30 us at ss_cold with the drains
+* at the rail, and the PA was still moving when settle released the SFCS.
+* The switch reaches cz through 100k. Tied to cz directly it stopped the
+* sparse solver's operating point at four corners.
 XMrps   rep   pbias srps  vdd sg13_hv_pmos w=20u  l=10u ng=2    $ 1 unit, 2 uA
 XRrps   vdd   srps  vss   rhigh w=2u  l=144.1u b=0              $ 100k
 XMrpn   rep   rep   srpn  vss sg13_hv_nmos w=20u  l=10u ng=2    $ trim device copy
 XRrpn   srpn  vss   vss   rhigh w=1u  l=180.1u b=0              $ 250k, as XRtrimp
-XMcz    cz    short rep   vss sg13_hv_nmos w=0.5u l=0.5u ng=1   $ start switch
+XMcz    czs   short rep   vss sg13_hv_nmos w=0.5u l=0.5u ng=1   $ start switch
+XRcz    cz    czs   vss   rhigh w=1u  l=72u   b=0               $ 100k, 1.4 us with Ci
 
 .ends preamp

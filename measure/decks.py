@@ -1,6 +1,7 @@
 # ==============================================================================
 # measure/decks.py - deck helpers for command benches
 # ==============================================================================
+import os
 import re
 import resource
 import subprocess
@@ -10,6 +11,15 @@ from pathlib import Path
 from .waves import MeasureError, emit
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench_environment():
+    """(run folder, corner header, corner netlist) that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]).resolve(), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise MeasureError(f"bench environment incomplete: {error}") from error
 
 
 def fixture(header, netlist):

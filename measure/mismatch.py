@@ -5,11 +5,10 @@ import os
 import re
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-from .decks import ROOT, emit_run_time, fixture, nodesets, simulate
+from .decks import ROOT, bench_environment, emit_run_time, fixture, nodesets, simulate
 from .post_mismatch import TONE, WINDOW, figures
 from .sine import amplitude
 from .waves import MeasureError, column, complex_column, emit, read_table
@@ -118,10 +117,8 @@ def check_agreement(folder):
 
 def main():
     begin = time.perf_counter()
+    folder, header, netlist = bench_environment()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
         vddl = float(os.environ["SIGNOFF_VDDL"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"bench environment incomplete: {error}") from error

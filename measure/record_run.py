@@ -10,13 +10,12 @@ the next delay in DELAYS, and the number of runs is printed. Any other failure e
 bench at once.
 """
 
-import os
 import sys
 import time
 from pathlib import Path
 
 from . import post_record
-from .decks import ROOT, fixture, simulate
+from .decks import ROOT, bench_environment, fixture, simulate
 from .waves import MeasureError, emit
 
 DECK = ROOT / "benches" / "record.spice"
@@ -85,12 +84,7 @@ def run(folder, text):
 
 def main():
     begin = time.perf_counter()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise MeasureError(f"bench environment incomplete: {error}") from error
+    folder, header, netlist = bench_environment()
 
     link_sequencer(folder)
     for number, delay in enumerate(DELAYS, start=1):
