@@ -38,7 +38,7 @@ Aseq   [rst_d request_d] [settle_n sel_d nsel_d short_d] sequencer
 * step (200 ns) always takes the second way, so every select edge lags the
 * Verilog clock by the same 1.1 us and no step is cut. ngspice still stops some
 * runs with a timestep too small at a select edge, so measure/record_run.py
-* runs the deck again with a delay of 1.2 or 1.3 us (design notes 1.25).
+* runs the deck again with a delay of 1.2 to 2.0 us (design notes 1.25).
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/colseq_cosim.vvp"]
 + delay=1.1u
 

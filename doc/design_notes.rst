@@ -207,7 +207,7 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     that run's AC tables, every stage at every corner is within 0.019, and the fitted
     band-pass poles moved by less than 0.1%.
 
-1.25 Record bench with the sequencer in d_cosim (record bench, tt)
+1.25 Record bench with the sequencer in d_cosim (record bench, tt, then all corners)
     The first d_cosim record took the slot clock and the frame strobe from SPICE pulse sources
     through an adc_bridge. Each of the 65 slots a frame then put four breakpoints into the
     analog run, and the record took 870 to 1200 s of CPU a corner against about 200 s for
@@ -230,7 +230,18 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     is 1.1 us, and the record bench is a command (``measure/record_run.py``) that runs the
     deck and, if ngspice stops it with a timestep too small, runs it again with a delay of
     1.2 us and then 1.3 us, and prints how many runs it took. Any other failure, or three
-    stopped runs, fails the bench.
+    stopped runs, then failed the bench. The clean-clone run of 7ab7d27 needed 3, 1, 3, 1 and 2
+    runs at tt, ss_cold, ss_hot, ff_cold and ff_hot, and every stop printed a timestep of
+    2.5e-19 s, an eighth of the least step, at a select edge. So the stops are Newton
+    failures that no step cut resolves, and the rounding reading above does not explain
+    them. At tt and ss_hot with delays of 1.1 and 1.2 us that run stopped 4 times in 4
+    with 5 ns edges. The same four records, run in full outside CI, stopped 2 times with
+    50 fF on the bridge outputs and once with 20 ns edges, but the five corners with 20 ns
+    edges (``signoff sim`` of the record bench) then stopped 6 times in 11 runs, 4 of them
+    at ff_cold, so about half of all runs stop whatever the edge. The edges stay at 5 ns,
+    and the bench tries ten delays, 1.1 to 2.0 us, which leaves about one chance in a
+    thousand that a corner stops at every one. A stop at every delay, or any other
+    failure, fails the bench. The cause inside ngspice is not found.
 
 1.26 Start-up after power-up (channel, all five corners)
     The row asks that supply current, both common-mode loops, the CS output, both band-pass
@@ -264,6 +275,17 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
        before, the PA was not settled at ss_cold. Released 14, 17 and 20 slots before, the
        row was met at every corner, with the column at most 16.1, 13.3 and 16.5 mV off its
        operating point after 70 us against its 20 mV window. 17 slots (13 us) was taken.
+
+    The clean-clone run of a909bc1 then showed two faults of these parts. With the start
+    switch tied to cz, the sparse solver's operating point failed at four corners in the
+    model bench's noise deck, and gmin stepping slowed the other benches. Moved to
+    cmdrive, the operating point converged, but the start-up row failed at ss_cold and
+    ss_hot, because the loop was then fully open while held. The switch now reaches cz
+    through 100 kohm, which converges and keeps the row. The input short with its body on
+    vss made every long transient two to three and a half times slower (the gain bench
+    took 600 s a corner against 175 s). In an isolated p-well on inn it ran at the old
+    speed, but one operating point at ff_cold fell back to a transient op, which the
+    minimum-size switch (0.5 um by 0.5 um) does not do.
 
     Settle now ends one whole frame after reset. The row reads 60.5 to 61.0 us at the five
     corners with the schematic blocks and the drawn band-pass stage.

@@ -246,7 +246,8 @@ five corners of the specification unless the row says otherwise.
        same 0.16 s. The datasheet states the procedure: one ``request`` about 1 s after
        reset, which the settle bench shows recovers a 10 mV step within 2 ms. The startup
        row is judged, like every row but the offset rows, with no electrode offset.
-     - powerup bench (coupling nodes 20 ms after a cold start at +10 and -10 mV, printed)
+     - powerup bench (coupling nodes 20 ms after a cold start at +10 and -10 mV), run
+       outside CI because no row uses it
    * - RV2
      - The integrator start copy differs from the loop's balance by 1.1 to 4.0 mV over the
        corners and by 11.7 mV (one sigma) under mismatch. The common-mode loop's slow tail

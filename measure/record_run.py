@@ -3,10 +3,9 @@
 # ==============================================================================
 """Runs benches/record.spice at the corner of $SIGNOFF_HEADER and measures it.
 
-ngspice at times stops the record with a timestep of one rounding unit at a select edge,
-after a rejected step leaves its time a rounding unit short of an event from d_cosim. The
-same deck then runs through with another output delay, so a stopped run is repeated with
-the next delay in DELAYS, and the number of runs is printed. Any other failure ends the
+ngspice at times stops the record at a select edge from d_cosim, when Newton fails there
+however far the step is cut. The same deck then runs through with another output delay, so
+a stopped run is repeated with the next delay in DELAYS, and the number of runs is printed. Any other failure ends the
 bench at once.
 """
 
@@ -21,7 +20,7 @@ from .waves import MeasureError, emit
 DECK = ROOT / "benches" / "record.spice"
 SEQUENCER = "$ROOT/build/colseq_cosim.vvp"
 DELAY = "delay=1.1u"
-DELAYS = ("1.1u", "1.2u", "1.3u")
+DELAYS = tuple(f"{tenths / 10:.1f}u" for tenths in range(11, 21))
 STOPPED = "Timestep too small"
 
 

@@ -127,5 +127,5 @@ def test_every_run_stopped_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(record_run, "SEQUENCER", str(sequencer))
     with pytest.raises(MeasureError, match="every run stopped"):
         record_run.main()
-    assert sorted(path.name for path in tmp_path.glob("stopped_*.log")) == \
-        ["stopped_1.log", "stopped_2.log", "stopped_3.log"]
+    assert {path.name for path in tmp_path.glob("stopped_*.log")} == \
+        {f"stopped_{number}.log" for number in range(1, len(record_run.DELAYS) + 1)}

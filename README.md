@@ -38,35 +38,35 @@ integrator near its rest.
 ## 2 Results
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner, with the run that made it,
-and its plots. The summary below is from the clean-clone CI run of commit 073b62b
-(2026-12-23). The band-pass stages are the extracted layout (Magic, capacitance only) in every
-channel bench, the other blocks are schematics with estimated wire loads, and noise is
-schematic `.noise`.
+and its plots. The summary below is from the clean-clone CI run of commit 7ab7d27
+(2026-12-24), which ended SIGNOFF PASS for both configurations. The band-pass stages are the
+extracted layout (Magic, capacitance only) in every channel bench, the other blocks are
+schematics with estimated wire loads, and noise is schematic `.noise`.
 
 | row | limit | result | status |
 |---|---|---|---|
-| gain_500hz | 58 to 62 dB | 59.70 (ff_hot) to 61.05 dB; 60.59 dB at tt | met |
+| gain_500hz | 58 to 62 dB | 59.71 (ff_hot) to 61.06 dB; 60.60 dB at tt | met |
 | gain_30hz, gain_2khz | within 3 dB | -1.35 dB (ff_hot, 30 Hz) at worst | met |
 | noise | at most 5 uV | 2.25 to 2.64 uV (3 uV stretch met too) | met |
 | offset_drop | at most 5% | 1.09% at worst (ff_hot, +10 mV) | met |
-| gain_spread | at most 2% | 0.51% over 30 samples at tt (f_low 0.84%) | met |
+| gain_spread | at most 2% | 0.54% over 30 samples at tt (f_low 0.84%) | met |
 | thd | at most 1% | 0.44% at worst | met |
-| power | at most 1.0 mW | 0.529 mW at tt | met |
-| record, record_tt | 58 to 62 dB | 59.61 to 60.89 dB; 60.43 dB at tt | met |
-| record_seq (sequencer in d_cosim, tt) | 58 to 62 dB | 60.41 dB | met |
-| stability_bp, stability_cm | at least 45 deg | 82.3 and 50.3 deg at worst | met |
-| startup | at most 100 us | 671 us (ff_hot) to 1000 us (not settled) | open |
-| model_gain | at most 0.5 dB | 0.065 dB at worst (ss_cold) | met |
+| power | at most 1.0 mW | 0.535 mW at tt | met |
+| record, record_tt | 58 to 62 dB | 59.59 to 60.92 dB; 60.43 dB at tt (sequencer in d_cosim) | met |
+| stability_bp, stability_cm | at least 45 deg | 82.2 and 50.5 deg at worst | met |
+| startup | at most 100 us | 60.5 to 60.9 us | met |
+| model_gain | at most 0.5 dB | 0.045 dB at worst (ss_cold) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 47.58 ns, 0.103 ns, 0 | met |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 47.72 ns, 0.100 ns, 0 | met |
 | bp_linear_1vpp (drawn stage) | at most 1% | 0.24 to 0.47% | met |
 
-Project rows (settle recovery 2 ms, supply rejection at least 57.8 dB at 100 Hz and 69.5 dB at
+Project rows (settle recovery 2 ms, supply rejection at least 57.8 dB at 100 Hz and 69.6 dB at
 1 kHz, tuning, the model's midband gain) are met at every corner. The offset tolerance's stretch
 rows have no ss_cold value in that run, because one operating point of its grid fell back to a
-transient op. Open items are in `signoff/pending`, which CI prints. The crossings of the ranges
-were run outside CI and are recorded in `doc/corners.rst`. `signoff run` on the drawn stage ends
-SIGNOFF PASS; on the channel it ends SIGNOFF OPEN, because start-up is still open.
+transient op. `signoff/pending`, which CI prints, holds no item. The crossings of the ranges were
+run outside CI, before the power-up input short went in, and are recorded in `doc/corners.rst`.
+With an electrode offset the channel needs one `request` about 1 s after reset (datasheet
+section 7).
 
 ## 3 Use
 
