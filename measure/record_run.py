@@ -59,7 +59,7 @@ def loaded(log):
 
 
 def stopped(log):
-    """True for a run that ngspice stopped with its timestep at a rounding unit."""
+    """True for a run that ngspice stopped with a timestep too small."""
     return STOPPED in log
 
 
