@@ -21,13 +21,19 @@ venv: $(VENV)/bin/python
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# drawn band-pass stage, remade on every call so a patched script always counts
+# every drawn block, remade on every call so a patched script always counts
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/plot.py,$(wildcard layout/*.py)))))
+
 layout:
 	mkdir -p build/gds
-	$(KLAYOUT) -r layout/bandpass.py -rd output=build/gds/bandpass.gds
+	for block in $(DRAWN); do \
+	    $(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds || exit 1; \
+	done
 
 plot: layout
-	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/bandpass.gds -rd output=doc/bandpass_layout.png
+	for block in $(DRAWN); do \
+	    $(KLAYOUT) -r layout/plot.py -rd gds=build/gds/$$block.gds -rd output=doc/$${block}_layout.png || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; every result, failures too, lands in build/crossings
@@ -76,12 +82,15 @@ bench: venv $(COSIM)
 signoff: venv $(COSIM)
 	signoff run $(CONFIG)
 
-# the project's test command: measurements, then the whole sign-off
+# the project's test command: measurements, then the whole sign-off, the
+# drawn blocks alone first and the channel last
+BLOCK_CONFIGS := $(addprefix signoff/,$(addsuffix .toml,$(DRAWN)))
+
 test: pytest layout $(COSIM)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	signoff run signoff/bandpass.toml
-	signoff run $(CONFIG)
+	status=0; for config in $(BLOCK_CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build spec

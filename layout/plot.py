@@ -1,7 +1,7 @@
 # ==============================================================================
-# plot.py - generates doc/bandpass_layout.png from the drawn stage
+# plot.py - PNG of a drawn block, for doc/
 # ==============================================================================
-# klayout -zz -r layout/plot.py -rd gds=build/gds/bandpass.gds -rd output=doc/bandpass_layout.png
+# klayout -zz -r layout/plot.py -rd gds=build/gds/BLOCK.gds -rd output=doc/BLOCK_layout.png
 import klayout.db as db
 import klayout.lay as lay
 
@@ -16,12 +16,14 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# the stage is tall and narrow, so it is shown turned on its side
+# a tall block is shown turned on its side
 cellview = view.active_cellview()
 drawn = cellview.cell
-turned = cellview.layout().create_cell("bandpass_turned")
-turned.insert(db.DCellInstArray(drawn.cell_index(), db.DTrans(db.DTrans.R270)))
-cellview.cell = turned
+if drawn.dbbox().height() > drawn.dbbox().width():
+    turned = cellview.layout().create_cell(drawn.name + "_turned")
+    turned.insert(db.DCellInstArray(drawn.cell_index(), db.DTrans(db.DTrans.R270)))
+    cellview.cell = turned
+shown = cellview.cell
 
 view.clear_layers()
 for layer, datatype, colour in SHOWN:
@@ -32,7 +34,7 @@ for layer, datatype, colour in SHOWN:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 
-box = turned.dbbox().enlarged(2, 2)
+box = shown.dbbox().enlarged(2, 2)
 height = round(WIDTH * box.height() / box.width())
 view.save_image_with_options(output, WIDTH, height, 0, 0, 0, box, False)
 print(f"plot.py: wrote {output}, {WIDTH} x {height} px")

@@ -263,8 +263,34 @@ def test_wirecap_sums_each_input(order):
     assert totals["y"] == pytest.approx(16e-15)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_wirecap_leaves_out_and_picks_nets(order):
+    from measure.wirecap import net_capacitance
+    totals = net_capacitance(EXTRACTED[::order], ["x~vss", "x~vss~out", "x:y", "y:x"])
+    assert totals["x~vss"] == pytest.approx(8.5e-15)
+    assert totals["x~vss~out"] == pytest.approx(6e-15)
+    assert totals["x:y"] == pytest.approx(6e-15)
+    assert totals["y:x"] == pytest.approx(6e-15)
+
+
 @pytest.mark.parametrize("lines", [EXTRACTED[:3], EXTRACTED + ["Cw9 x vss 1.5q"], EXTRACTED + ["Cw9 x vss"]])
 def test_wirecap_refuses_missing_or_garbled_cards(lines):
     from measure.wirecap import net_capacitance
     with pytest.raises(MeasureError):
         net_capacitance(lines, ["x", "y"])
+
+
+@pytest.mark.parametrize("query", ["x:", "x~", ":y", "x:y~vss", "out:clamp"])
+def test_wirecap_refuses_garbled_or_empty_queries(query):
+    from measure.wirecap import net_capacitance
+    with pytest.raises(MeasureError):
+        net_capacitance(EXTRACTED, [query])
+
+
+def test_wirecap_command_fails_without_netlist(monkeypatch):
+    from measure.wirecap import main
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.spice")
+    with pytest.raises(MeasureError):
+        main(["cx=x"])
+    with pytest.raises(MeasureError):
+        main([])
