@@ -8,6 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from .record import analysis_seconds
 from .waves import MeasureError, emit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,3 +72,12 @@ def emit_run_time(begin):
     emit("run_s", time.perf_counter() - begin)
     emit("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
          + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+
+
+def emit_deck_cpu(folder):
+    """CPU seconds of a plain deck's analyses, from its log (the deck ends with rusage time)."""
+    try:
+        log = (Path(folder) / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's log: {error}") from error
+    emit("cpu_s", analysis_seconds(log))
