@@ -26,5 +26,6 @@ linearize
 let src = v(bath_rec) - v(vcm)
 let vin = v(inp) - v(inn)
 wrdata gain.dat src vin v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(xch.oa_out) v(out)
+rusage time
 .endc
 .end

@@ -36,5 +36,6 @@ echo "electrode_uv = $&electrode_uv"
 noise v(out) Vsig dec 10 1 10k
 setplot noise5
 wrdata noise_spectrum.dat inoise_spectrum
+rusage time
 .endc
 .end

@@ -30,10 +30,12 @@ destroy all
 
 * without it, from a fresh operating point
 alterparam vtest = 0
+rusage time
 reset
 tran 5u 20m 0 10u
 linearize
 let src = v(bath_rec) - v(vcm)
 wrdata offset_off.dat src v(out)
+rusage time
 .endc
 .end

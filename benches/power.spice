@@ -29,5 +29,6 @@ let power_mw = (vsupply*(supply + bench) + vlogic*logic)*1e3
 echo "supply_ua = $&supply_ua"
 echo "bench_ua = $&bench_ua"
 echo "power_mw = $&power_mw"
+rusage time
 .endc
 .end

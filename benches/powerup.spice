@@ -49,6 +49,7 @@ let last = error[length(error) - 1]
 echo "oa_pos_mv = $&last"
 
 alterparam vtest = -0.01
+rusage time
 reset
 alter @vdd[pwl] = [ 0 0 10u $vdd_param ]
 alter @vddl[pwl] = [ 0 0 10u $vddl_param ]
@@ -67,5 +68,6 @@ echo "bp2_neg_mv = $&last"
 let error = 1e3*(v(xch.xoa.gin))
 let last = error[length(error) - 1]
 echo "oa_neg_mv = $&last"
+rusage time
 .endc
 .end

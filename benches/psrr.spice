@@ -30,5 +30,6 @@ tran 5u 0.2 0 10u
 linearize
 let src = v(bath_rec) - v(vcm)
 wrdata psrr.dat src v(vdd) v(xch.pa_out) v(xch.cs_out) v(xch.bp1_out) v(xch.bp2_out) v(xch.oa_out) v(out)
+rusage time
 .endc
 .end

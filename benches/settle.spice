@@ -61,5 +61,6 @@ linearize
 let src = v(bath_rec) - v(stepped)
 let offset = v(stepped) - v(vcm)
 wrdata settle_step.dat v(settle) src offset v(xch.bp1_out) v(xch.bp2_out) v(out)
+rusage time
 .endc
 .end

@@ -91,5 +91,6 @@ alter @imil2[acmag] = 1
 ac dec 40 0.01 1G
 let iprobe = -vmil2#branch
 wrdata loop_bp2_i.dat iprobe
+rusage time
 .endc
 .end

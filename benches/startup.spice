@@ -87,5 +87,6 @@ let last = kick[length(kick) - 1]
 echo "electrode_kick_mv = $&last"
 
 wrdata startup.dat idd idd_ref pa_cm pa_cm_ref pa_drive pa_drive_ref oa_cm oa_cm_ref oa_drive oa_drive_ref cs_out cs_out_ref bp1_out bp1_out_ref bp2_out bp2_out_ref column column_ref
+rusage time
 .endc
 .end

@@ -21,5 +21,6 @@ save v(out)
 tran 2u 20m 0 2u
 linearize
 wrdata thd.dat v(out)
+rusage time
 .endc
 .end

@@ -24,6 +24,7 @@ foreach name quarter half one two four
   let step = step + 1
   set current = $currents[$&step]
   alterparam iband = $current
+  rusage time
   reset
   op
   let vsg = v(xbp.vin) - v(xbp.vgl)
@@ -50,5 +51,6 @@ echo "r_least_mohm = $rmin"
 echo "r_most_mohm = $rmax"
 let span = $rmax/$rmin
 echo "r_span = $&span"
+rusage time
 .endc
 .end

@@ -89,3 +89,9 @@ echo "flow_time_s = $(( $(date +%s) - started ))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $violations"
+
+# CPU time of the tools this script started, written to a file first
+# because times in a pipeline reports only its own subshell
+times > "$work/times.txt"
+awk 'function seconds(t) { sub(/s$/, "", t); split(t, part, "m"); return part[1] * 60 + part[2] }
+     NR == 2 { printf "cpu_s = %.3f\n", seconds($1) + seconds($2) }' "$work/times.txt"

@@ -75,9 +75,13 @@ def emit_run_time(begin):
 
 
 def emit_deck_cpu(folder):
-    """CPU seconds of a plain deck's analyses, from its log (the deck ends with rusage time)."""
+    """CPU seconds of a plain deck's analyses, from its log.
+
+    The deck prints rusage time before each reset, which zeroes ngspice's count, and at
+    its end, so the printed times add up to the whole run.
+    """
     try:
         log = (Path(folder) / "run.log").read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"cannot read the run's log: {error}") from error
-    emit("cpu_s", analysis_seconds(log))
+    emit("cpu_s", analysis_seconds(log, every=True))

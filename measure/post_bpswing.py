@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .sine import amplitude, harmonic_distortion
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
@@ -14,6 +15,7 @@ WINDOW = (0.002, 0.012)
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     table = read_table(Path(folder) / "bpswing.dat")
     time, output = column(table, "time"), column(table, "v(out)")
     emit("out_peak_v", amplitude(time, output, TONE, *WINDOW))

@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .sine import fit_tones
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
@@ -23,6 +24,7 @@ def tones_of(table, name):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     table = read_table(Path(folder) / "gain.dat")
     source = tones_of(table, "src")
     output = tones_of(table, "v(out)")

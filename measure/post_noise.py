@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .waves import MeasureError, emit, require_operating_point
 from .worst import largest
 
@@ -52,6 +53,7 @@ def device_totals(parts):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     parts = read_parts(Path(folder) / "noise_parts.txt")
     devices = device_totals(parts)
     for block, prefix in BLOCKS.items():

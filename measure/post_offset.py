@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .sine import amplitude
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
@@ -23,6 +24,7 @@ def gain(path):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     folder = Path(folder)
     with_offset = gain(folder / "offset_on.dat")
     without = gain(folder / "offset_off.dat")

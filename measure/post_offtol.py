@@ -1,13 +1,11 @@
 # measure/post_offtol.py - electrode offset tolerance
-"""Offsets at which the 500 Hz gain has dropped by 5%, from offtol.txt in $SIGNOFF_DIR."""
+"""Offsets at which the 500 Hz gain has dropped by 5%, from the offset-tolerance table."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waves import MeasureError, emit, require_operating_point
+from .waves import MeasureError, emit
 
 DROP = 0.05
 
@@ -57,9 +55,9 @@ def tolerance(gains, sign):
     return None
 
 
-def main(folder):
-    require_operating_point(folder)
-    gains = read_gains(Path(folder) / "offtol.txt")
+def report(path):
+    """Print both tolerances and the drops at 10 mV from the bench's table."""
+    gains = read_gains(path)
     for name, sign in (("pos", 1), ("neg", -1)):
         found = tolerance(gains, sign)
         if found is None:
@@ -70,10 +68,3 @@ def main(folder):
     for offset in (-0.01, 0.01):
         if offset in gains:
             emit(f"drop_{'pos' if offset > 0 else 'neg'}10_pct", 100 * (1 - gains[offset] / gains[0.0]))
-
-
-if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
-    except MeasureError as error:
-        sys.exit(f"post_offtol: {error}")

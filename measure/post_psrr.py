@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .sine import fit_tones
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
@@ -59,6 +60,7 @@ def rejection(table):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     table = read_table(Path(folder) / "psrr.dat")
     for label, (psrr_db, stages) in rejection(table).items():
         emit(f"psrr_{label}_db", psrr_db)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .decks import emit_deck_cpu
 from .sine import amplitude
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
@@ -72,11 +73,12 @@ def gain(time, source, output, start, stop):
 
 
 def recovery(time, source, output, step, release):
-    """(gain before the step, recovery in s after release, recovered, window gains).
+    """(gain before the step, recovery in s after release, recovered, window starts, gains).
 
-    Each gain is fitted over one window of whole periods. The channel counts as recovered
-    at the end of the first window from which every later window is within 1 dB of the
-    gain before the step; a channel still outside at the end of the record has not
+    Each gain is fitted over one window of whole periods, and the windows start every
+    0.25 ms from release on. The channel counts as recovered from the start of the first
+    window from which every later window is within 1 dB of the gain before the step, so
+    the figure resolves 0.25 ms. A channel still outside in the last window has not
     recovered, and its time is the whole record after release.
     """
     time = np.asarray(time, dtype=float)
@@ -84,17 +86,17 @@ def recovery(time, source, output, step, release):
     if start < time[0]:
         raise MeasureError("the record holds too little before the step")
     before = gain(time, source, output, start, step)
-    ends = np.arange(release + WINDOW, time[-1] + 1e-12, HOP)
-    if ends.size < 2:
+    starts = release + np.arange(0.0, time[-1] - release - WINDOW + 1e-9, HOP)
+    if starts.size < 2:
         raise MeasureError("the record holds too little after release")
-    change = np.array([20 * math.log10(gain(time, source, output, end - WINDOW, end) / before)
-                       for end in ends])
+    change = np.array([20 * math.log10(gain(time, source, output, begin, begin + WINDOW) / before)
+                       for begin in starts])
     outside = np.abs(change) > TOLERANCE_DB
     if outside[-1]:
-        return before, float(time[-1] - release), False, ends, change
+        return before, float(time[-1] - release), False, starts, change
     late = np.nonzero(outside)[0]
-    recovered_at = ends[0] if late.size == 0 else ends[late[-1] + 1]
-    return before, float(recovered_at - release), True, ends, change
+    recovered_at = starts[0] if late.size == 0 else starts[late[-1] + 1]
+    return before, float(recovered_at - release), True, starts, change
 
 
 def release_steps(table):
@@ -126,6 +128,7 @@ def release_steps(table):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     folder = Path(folder)
 
     steps, charges = release_steps(read_table(folder / "settle_release.dat"))
@@ -140,14 +143,14 @@ def main(folder):
     step = step_time(time, column(table, "offset"))
     if step >= rise:
         raise MeasureError("the settle pulse starts before the offset step")
-    before, seconds, recovered, ends, change = recovery(
+    before, seconds, recovered, starts, change = recovery(
         time, column(table, "src"), column(table, "v(out)"), step, release)
     for stage in ("bp1", "bp2"):
         output = column(table, f"v(xch.{stage}_out)")
         residual = np.interp(release - BEFORE_RELEASE, time, output) - output[0]
         emit(f"{stage}_residual_mv", float(residual) * 1e3)
     emit("gain_before_db", 20 * math.log10(before))
-    emit("change_10ms_db", float(np.interp(release + 10e-3, ends, change)))
+    emit("change_10ms_db", float(np.interp(release + 10e-3, starts, change)))
     emit("recovered", 1.0 if recovered else 0.0)
     emit("recovery_ms", seconds * 1e3)
 

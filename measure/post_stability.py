@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .loop import crossing_frequency, loop_gain, phase_margin
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 from .worst import least
@@ -30,6 +31,7 @@ def margin(folder, name):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     folder = Path(folder)
     margins = {}
     for name in COMMON_MODE + MILLER:

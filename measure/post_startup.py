@@ -13,6 +13,7 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .settle import settle_time_within
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 from .worst import largest
@@ -70,6 +71,7 @@ def slowest(times):
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     table = read_table(Path(folder) / "startup.dat")
     missing = sorted(set(WINDOWS) - set(table))
     if missing:

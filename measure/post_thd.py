@@ -5,12 +5,14 @@ import os
 import sys
 from pathlib import Path
 
+from .decks import emit_deck_cpu
 from .sine import harmonic_distortion
 from .waves import MeasureError, column, emit, read_table, require_operating_point
 
 
 def main(folder):
     require_operating_point(folder)
+    emit_deck_cpu(folder)
     table = read_table(Path(folder) / "thd.dat")
     emit("thd_pct", harmonic_distortion(column(table, "time"), column(table, "v(out)"),
                                         1000.0, 0.01, 0.02))

@@ -68,12 +68,12 @@ def sampled_amplitude(instants, samples, frequency):
     return float(np.hypot(solution[2], solution[3]))
 
 
-def analysis_seconds(log):
-    """CPU time of the analyses, as ngspice's rusage prints it."""
+def analysis_seconds(log, every=False):
+    """CPU time of the analyses, as ngspice's rusage prints it; with every, the sum of all."""
     found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
-    if len(found) != 1:
-        raise MeasureError(f"the log holds {len(found)} analysis times, one expected")
+    if not found or (len(found) != 1 and not every):
+        raise MeasureError(f"the log holds {len(found)} analysis times, {'some' if every else 'one'} expected")
     try:
-        return float(found[0])
+        return sum(float(value) for value in found)
     except ValueError as error:
-        raise MeasureError(f"analysis time {found[0]!r}: {error}") from error
+        raise MeasureError(f"analysis time {found!r}: {error}") from error

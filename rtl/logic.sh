@@ -43,3 +43,9 @@ unknown=$(figure "$out/reset.log" unknown_outputs)
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
+
+# CPU time of the tools this script started, written to a file first
+# because times in a pipeline reports only its own subshell
+times > "$out/times.txt"
+awk 'function seconds(t) { sub(/s$/, "", t); split(t, part, "m"); return part[1] * 60 + part[2] }
+     NR == 2 { printf "cpu_s = %.3f\n", seconds($1) + seconds($2) }' "$out/times.txt"
