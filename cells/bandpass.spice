@@ -31,8 +31,15 @@ XPV2   vb     vb     vr     vr  sg13_hv_pmos w=4u  l=2u  ng=1  $ follower unit, 
 *==============================================================================
 * Input coupling and follower
 *==============================================================================
-XCC1   in     g      cap_cmim w=36.51u l=36.51u                  $ Cc, 2 pF unit
-XCC2   in     g      cap_cmim w=36.51u l=36.51u                  $ Cc, 2 pF unit
+* Every capacitor is made of 1 pF units of 25.8 um, which the layout sets as
+* point-symmetric pairs in one column. With the model's area and perimeter
+* terms a unit is half of the earlier 36.51 um unit (1002.59 fF against
+* 1002.66 fF at tt), so each group keeps its total. The perimeter term does not
+* follow the corners, so the totals differ by up to 0.02% at wcs and bcs.
+XCC1   in     g      cap_cmim w=25.8u l=25.8u                    $ Cc 4 pF, 4 units
+XCC2   in     g      cap_cmim w=25.8u l=25.8u
+XCC3   in     g      cap_cmim w=25.8u l=25.8u
+XCC4   in     g      cap_cmim w=25.8u l=25.8u
 
 * Both pseudo-resistor devices sit in one n-well on VB, so no well leakage
 * reaches the coupling node.
@@ -71,7 +78,7 @@ XRH5   rh4    vgh    y      vin sg13_hv_pmos w=0.35u l=10u ng=1
 *==============================================================================
 * Rlf, 17 segments
 *==============================================================================
-XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 17/5 of Rhf, G near 0.95 with one Chf unit
+XRL1   vin    vgl    rl1    vin sg13_hv_pmos w=0.35u l=10u ng=1 $ 17/5 of Rhf, G near 0.95 with Chf of 2 pF
 XRL2   rl1    vgl    rl2    vin sg13_hv_pmos w=0.35u l=10u ng=1
 XRL3   rl2    vgl    rl3    vin sg13_hv_pmos w=0.35u l=10u ng=1
 XRL4   rl3    vgl    rl4    vin sg13_hv_pmos w=0.35u l=10u ng=1
@@ -95,8 +102,11 @@ XRL17  rl16   vgl    x      vin sg13_hv_pmos w=0.35u l=10u ng=1
 * NMOS pair, because a PMOS pair has no headroom above a 2 V input at 3.0 V.
 * The bodies sit on vss. Body effect lifts Vgs near 0.9 V, so the tail stays
 * low and the y side keeps its drain (nd) clear of triode at the vin peak.
-XMY    nd     y      tail   vss sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
-XMX    out    x      tail   vss sg13_hv_nmos w=90u l=10u ng=9 $ 900 um2 for offset, long for Vgs headroom
+* Ten fingers of 9 um, not nine of 10 um, because only an even unit count
+* lets both devices' centroids sit exactly on the array centre. W, L and
+* area are unchanged.
+XMY    nd     y      tail   vss sg13_hv_nmos w=90u l=10u ng=10 $ 900 um2 for offset, long for Vgs headroom
+XMX    out    x      tail   vss sg13_hv_nmos w=90u l=10u ng=10 $ 900 um2 for offset, long for Vgs headroom
 
 * The load is long and wide, so its offset stays small against the pair's.
 * RK from the output to the diode node carries no current when balanced and
@@ -175,10 +185,14 @@ XRK60  rk59   nd     vss    rhigh w=0.5u l=98u b=0
 * The plate with the model's series resistor faces the driven side (out, vss).
 * On x or y that resistor leaves a pivot that the operating point cannot
 * resolve. Clf's bottom plate is then on x and adds to Cx in layout.
-XCL1   out    x      cap_cmim w=36.51u l=36.51u                  $ Clf, 2 pF unit
-XCL2   out    x      cap_cmim w=36.51u l=36.51u
-XCL3   out    x      cap_cmim w=36.51u l=36.51u
-XCH1   vss    y      cap_cmim w=36.51u l=36.51u                  $ Chf 2 pF, fH near 12 kHz
+XCL1   out    x      cap_cmim w=25.8u l=25.8u                    $ Clf 6 pF, 6 units
+XCL2   out    x      cap_cmim w=25.8u l=25.8u
+XCL3   out    x      cap_cmim w=25.8u l=25.8u
+XCL4   out    x      cap_cmim w=25.8u l=25.8u
+XCL5   out    x      cap_cmim w=25.8u l=25.8u
+XCL6   out    x      cap_cmim w=25.8u l=25.8u
+XCH1   vss    y      cap_cmim w=25.8u l=25.8u                    $ Chf 2 pF, 2 units, fH near 12 kHz
+XCH2   vss    y      cap_cmim w=25.8u l=25.8u
 
 *==============================================================================
 * Settle switches

@@ -3,8 +3,6 @@
 # ==============================================================================
 # Run in KLayout batch mode with the kit on KLAYOUT_PATH:
 #   klayout -zz -r layout/bandpass.py -rd output=build/gds/bandpass.gds
-import itertools
-
 import klayout.db as db
 
 # ==============================================================================
@@ -45,8 +43,8 @@ MOS = [("XNF1",  "nmosHV", "ifiltr", "ifiltr", "vss",  "vss",    5,     10,   1,
        ("XSX",   "pmosHV", "x",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
        ("XSY",   "pmosHV", "y",      "clampb", "vin",  "vin",    0.5,   0.5,  1,  1),
        ("XSO",   "pmosHV", "out",    "clampb", "nd",   "vdd",    0.5,   0.5,  1,  1),
-       ("XMY",   "nmosHV", "nd",     "y",      "tail", "vss",    90,    10,   9,  9),
-       ("XMX",   "nmosHV", "out",    "x",      "tail", "vss",    90,    10,   9,  9),
+       ("XMY",   "nmosHV", "nd",     "y",      "tail", "vss",    90,    10,   10, 10),
+       ("XMX",   "nmosHV", "out",    "x",      "tail", "vss",    90,    10,   10, 10),
        ("XML1",  "pmosHV", "nd",     "nd",     "nl1",  "vdd",    90,    10,   9,  3),
        ("XML2",  "pmosHV", "nl1",    "nd",     "nl2",  "vdd",    90,    10,   9,  3),
        ("XML3",  "pmosHV", "nl2",    "nd",     "vdd",  "vdd",    90,    10,   9,  3),
@@ -58,11 +56,11 @@ RLF = 17
 MOS += [(f"XRL{n}", "pmosHV", "vin" if n == 1 else f"rl{n - 1}", "vgl", "x" if n == RLF else f"rl{n}", "vin",
          0.35, 10, 1, 1) for n in range(1, RLF + 1)]
 
-# cap_cmim units, top plate first
-CAP_SIDE = 36.51
-CAPS = {"XCC1": ("in", "g"), "XCC2": ("in", "g"),
-        "XCL1": ("out", "x"), "XCL2": ("out", "x"), "XCL3": ("out", "x"),
-        "XCH1": ("vss", "y")}
+# 1 pF cap_cmim units, top plate first
+CAP_SIDE = 25.8
+CAPS = {f"XCC{n}": ("in", "g") for n in range(1, 5)}
+CAPS.update({f"XCL{n}": ("out", "x") for n in range(1, 7)})
+CAPS.update({f"XCH{n}": ("vss", "y") for n in range(1, 3)})
 
 # RK: straight rhigh segments from out to nd, 5880 um in all, joined by metal
 RK_SEGMENTS = 60
@@ -105,9 +103,26 @@ BLOCKS = [("bias",      "substrate", "vss",  ["XNF1", "XNF2", "XNT1", "XNT2", "X
           ("coupling",  "nwell",     "vb",   ["XPRA", "XPRB", "XSG"]),
           ("replica",   "nwell",     "vr",   ["XPV2"])]
 PAIR = ("XMY", "XMX")
-PAIR_COLUMNS = 3
-CAP_COLUMNS = 2
-CAP_MATCHED = ("x", "y")    # bottom plates of Clf and Chf, whose ratio sets the gain
+
+# Pair rows bottom up, Y for XMY and X for XMX. Every row is a palindrome with
+# two units of each, so both centroids fall on the array centre in x and y.
+PAIR_ROWS = ["XYYX", "YXXY", "XYYX", "YXXY", "XYYX"]
+
+# Capacitor column bottom up. Each group takes rows n and 11 - n, so every
+# centroid falls on the middle. Clf and Chf, whose ratio sets the gain, sit
+# inside at rms distances of 2.2 and 2.5 rows from the centre, so a curved
+# gradient moves their ratio little.
+CAP_COLUMN = ["XCC1", "XCC2", "XCL1", "XCH1", "XCL2", "XCL3",
+              "XCL4", "XCL5", "XCH2", "XCL6", "XCC3", "XCC4"]
+STRIP = 6.0                 # dummy cap_cmim strips round the column
+
+# Offsets printed for each group, measured on the drawn Activ or MIM
+#           group     block   devices
+MATCHED = [("pair X", "pair", "XMX"),
+           ("pair Y", "pair", "XMY"),
+           ("Cc",     "caps", "XCC"),
+           ("Clf",    "caps", "XCL"),
+           ("Chf",    "caps", "XCH")]
 ROW_WIDTH = 88.0            # device rows, right of the bus
 TAP_REACH = 18.0            # latch-up: every Activ within 20 um of a tap
 
@@ -125,6 +140,7 @@ RK_PITCH = 1.4              # SalBlock 0.9 wide, 0.5 apart
 RK_X0 = 1.5
 
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
+MIM = (36, 0)
 NWELL, TGO = (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
@@ -170,16 +186,16 @@ def um(value):
 
 
 def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
 # ==============================================================================
 # Items: a placed PCell and its terminals (x, y, net, metal level)
 # ==============================================================================
 class Item:
-    def __init__(self, cell, left, right, height, terminals, gate_right=None, cap=False):
+    def __init__(self, cell, left, right, height, terminals, gate_right=None, plate=None, name=None):
         self.cell, self.left, self.right, self.height = cell, left, right, height
-        self.terminals, self.gate_right, self.cap = terminals, gate_right, cap
+        self.terminals, self.gate_right, self.plate, self.name = terminals, gate_right, plate, name
 
 
 def mos_item(name):
@@ -193,17 +209,18 @@ def mos_item(name):
     gates = shapes(cell, GATPOLY)
     terminals = [(b.center().x, width - PAD / 2, source if n % 2 == 0 else drain, 1) for n, b in enumerate(stripes)]
     terminals.append((-0.47, width + 0.315, gate, 1))
-    return Item(cell, activ.left, activ.right, width + 0.48, terminals, gate_right=gates[-1].right)
+    return Item(cell, activ.left, activ.right, width + 0.48, terminals, gate_right=gates[-1].right, name=name)
 
 
 def dummy_item(body):
     item = mos_item(PAIR[0])
     item.terminals = [(x, y, body, level) for x, y, _, level in item.terminals]
+    item.name = "dummy"
     return item
 
 
-def gap_item():
-    return Item(None, 0, CAP_SIDE + 1.2, 0, [])
+def gap_item(width):
+    return Item(None, 0, width + 1.2, 0, [])
 
 
 def tap_item(well, net):
@@ -216,7 +233,14 @@ def cap_item(name):
     upper, lower = CAPS[name]
     side = CAP_SIDE
     return Item(cell, -0.6, side + 0.6, side + 3.1, [(2.0, side + 1.8, lower, 5), (side - 6.0, side + 1.8, upper, 5)],
-                cap=True)
+                plate=(side, side - 6.0), name=name)
+
+
+def strip_item(width, height):
+    """A dummy cap_cmim with both plates on vss, tied at one via stack."""
+    cell = pcell("cmim", w=um(width), l=um(height))
+    return Item(cell, -0.6, width + 0.6, height + 3.1, [(2.0, height + 1.8, "vss", 5)], plate=(height, 2.0),
+                name="dummy")
 
 
 DEVICE = {device[0]: device for device in MOS}
@@ -225,22 +249,27 @@ DEVICE = {device[0]: device for device in MOS}
 # ==============================================================================
 # Drawing an item
 # ==============================================================================
+cores = []                  # (device name, placed instance) of every named item
+
+
 def draw(item, x, y):
     if item.cell:
-        place(item.cell, x, y)
+        instance = place(item.cell, x, y)
+        if item.name:
+            cores.append((item.name, instance))
     if item.gate_right is not None:
         width = item.height - 0.48
         box(GATPOLY, x - 0.62, y + width + 0.15, x + item.gate_right, y + width + 0.48)
         square(CONT, x - 0.47, y + width + 0.315, 0.16)
         square(METAL[1], x - 0.47, y + width + 0.315, 0.31)
-    if item.cap:
-        side = CAP_SIDE
+    if item.plate:
+        height, tab = item.plate
         # bottom plate: Metal5 tab up to its via
-        box(METAL[5], x + 1.8, y + side + 0.5, x + 2.2, y + side + 1.8 + PAD / 2)
+        box(METAL[5], x + 1.8, y + height + 0.5, x + 2.2, y + height + 1.8 + PAD / 2)
         # top plate: TopMetal1 tab down to a Metal5 island
-        box(TOPMETAL1, x + side - 7.0, y + side - 1.0, x + side - 5.0, y + side + 2.7)
-        square(TOPVIA1, x + side - 6.0, y + side + 1.8, 0.42)
-        square(METAL[5], x + side - 6.0, y + side + 1.8, 0.62)
+        box(TOPMETAL1, x + tab - 1.0, y + height - 1.0, x + tab + 1.0, y + height + 2.7)
+        square(TOPVIA1, x + tab, y + height + 1.8, 0.42)
+        square(METAL[5], x + tab, y + height + 1.8, 0.62)
     terminals = []
     for tx, ty, net, level in item.terminals:
         tx, ty = x + tx, y + ty
@@ -279,45 +308,37 @@ def fill_rows(items, well, body):
     return rows
 
 
-def centroid_rows(count, columns):
-    """A checkerboard of two devices, its rows flipped to bring their centroids together."""
-    rows = 2 * count // columns
-    if rows * columns != 2 * count:
-        raise SystemExit(f"bandpass.py: {2 * count} pair units do not fill rows of {columns}")
-    best = None
-    for mask in range(2 ** rows):
-        grid = [[(column + (mask >> row & 1)) % 2 for column in range(columns)] for row in range(rows)]
-        spots = [[(column, row) for row in range(rows) for column in range(columns) if grid[row][column] == side]
-                 for side in (0, 1)]
-        if len(spots[0]) != count:
-            continue
-        centres = [(sum(p[0] for p in side) / count, sum(p[1] for p in side) / count) for side in spots]
-        error = abs(centres[0][0] - centres[1][0]) + abs(centres[0][1] - centres[1][1])
-        if best is None or error < best[0] - 1e-9:
-            best = (error, grid)
-    return best[1]
+def pair_rows(well, body):
+    """Pair rows with a dummy at each end.
+
+    Taps go at both ends, inside the dummies and after every two units, so each
+    row stays mirror-symmetric, which fill_rows would not keep.
+    """
+    letters = "".join(PAIR_ROWS)
+    for name in PAIR:
+        if letters.count(name[-1]) != DEVICE[name][9]:
+            raise SystemExit(f"bandpass.py: PAIR_ROWS holds {letters.count(name[-1])} units of {name}, "
+                             f"not {DEVICE[name][9]}")
+    rows = []
+    for line in PAIR_ROWS:
+        units = [mos_item("XM" + letter) for letter in line]
+        row = [tap_item(well, body), dummy_item(body), tap_item(well, body)]
+        for n in range(0, len(units), 2):
+            row += units[n:n + 2] + [tap_item(well, body)]
+        rows.append(row + [dummy_item(body), tap_item(well, body)])
+    return rows
 
 
-def cap_grid(names, columns):
-    """Capacitor units on a grid: the Clf and Chf centroids together first, then every group's on the middle."""
-    rows = -(-len(names) // columns)
-    spots = [(column, row) for row in range(rows) for column in range(columns)]
-    labels = [CAPS[name][1] for name in names] + [None] * (len(spots) - len(names))
-    middle = ((columns - 1) / 2, (rows - 1) / 2)
-    best = None
-    for order in sorted(set(itertools.permutations(labels)), key=lambda order: [str(label) for label in order]):
-        centres = {}
-        for label in set(labels) - {None}:
-            taken = [spot for spot, mark in zip(spots, order) if mark == label]
-            centres[label] = (sum(p[0] for p in taken) / len(taken), sum(p[1] for p in taken) / len(taken))
-        apart = [abs(a - b) for a, b in zip(*(centres[label] for label in CAP_MATCHED))]
-        spread_out = sum(abs(c[0] - middle[0]) + abs(c[1] - middle[1]) for c in centres.values())
-        cost = 10 * sum(apart) + spread_out
-        if best is None or cost < best[0] - 1e-9:
-            best = (cost, order)
-    free = {label: [name for name in names if CAPS[name][1] == label] for label in set(labels) - {None}}
-    grid = [free[label].pop(0) if label else None for label in best[1]]
-    return [grid[row * columns:(row + 1) * columns] for row in range(rows)]
+def cap_rows():
+    """The capacitor column between dummy strips, with a strip row below and above."""
+    if sorted(CAP_COLUMN) != sorted(CAPS):
+        raise SystemExit("bandpass.py: CAP_COLUMN must hold every capacitor unit once")
+    unpaired = [low for low, high in zip(CAP_COLUMN, reversed(CAP_COLUMN)) if CAPS[low] != CAPS[high]]
+    if unpaired:
+        raise SystemExit(f"bandpass.py: {unpaired} have no unit of their group opposite them in CAP_COLUMN")
+    rows = [[strip_item(STRIP, CAP_SIDE), cap_item(name), strip_item(STRIP, CAP_SIDE)] for name in CAP_COLUMN]
+    ends = [[gap_item(STRIP), strip_item(CAP_SIDE, STRIP), gap_item(STRIP)] for _ in range(2)]
+    return ends[:1] + rows + ends[1:]
 
 
 def mos_units(name):
@@ -331,8 +352,6 @@ def expand(order):
             first, second = (mos_units(name) for name in entry)
             for n in range(len(first)):
                 units += [first[n], second[n]] if n % 2 == 0 else [second[n], first[n]]
-        elif entry in CAPS:
-            units.append(cap_item(entry))
         else:
             units += mos_units(entry)
     return units
@@ -345,13 +364,9 @@ def block_rows(well, body, order):
     if strays:
         raise SystemExit(f"bandpass.py: {strays} have another body than the {body} well they are placed in")
     if order == "pair":
-        rows = []
-        for line in centroid_rows(DEVICE[PAIR[0]][9], PAIR_COLUMNS):
-            row = [dummy_item(body)] + [mos_item(PAIR[side]) for side in line] + [dummy_item(body)]
-            rows += fill_rows(row, well, body)
-        return rows
+        return pair_rows(well, body)
     if order == "caps":
-        return [[cap_item(name) if name else gap_item() for name in line] for line in cap_grid(list(CAPS), CAP_COLUMNS)]
+        return cap_rows()
     return fill_rows(expand(order), well, body)
 
 
@@ -376,8 +391,11 @@ def slots(nets):
 channels = []               # (y of the first track, {net: [x, ...]}, {net: track number})
 
 
-def draw_row(row, x0, y0):
-    """Place a row from x0 and wire its terminals up into its channel. Gives its right edge and the channel's top."""
+def draw_row(row, x0, y0, depth=0):
+    """Place a row from x0 and wire its terminals up into its channel of at least `depth` + 1 tracks.
+
+    Gives the row's right edge and the channel's top.
+    """
     x, height, terminals = x0, 0.0, []
     for item in row:
         terminals += draw(item, x - item.left, y0)
@@ -392,7 +410,7 @@ def draw_row(row, x0, y0):
         via(2, tx, track_y)
         xs.setdefault(net, []).append(tx)
     channels.append((first, xs, track))
-    return x - GAP, first + max(track.values()) * TRACK + 0.6
+    return x - GAP, first + max(max(track.values()), depth) * TRACK + 0.6
 
 
 # ==============================================================================
@@ -443,15 +461,21 @@ _, y = draw_row([rk_ends], 0, 0)
 # ==============================================================================
 # Blocks, bottom up
 # ==============================================================================
+# A matched block gives every row's channel the same depth, so its rows keep
+# one pitch and the array stays point-symmetric.
+arrays = {}                 # block name: its slice of cores
 y += BLOCK_SPACE
 for name, well, body, rows in plan:
     inset = 3.05 if well == "isolated" else 0.9 if well else 0.0
     left = ROWS_X0 + inset
     bottom = top_y = y + inset
     right = left
+    depth = max(max(slots(row_nets(row)).values()) for row in rows) if name in ("pair", "caps") else 0
+    first_core = len(cores)
     for row in rows:
-        row_right, top_y = draw_row(row, left, top_y)
+        row_right, top_y = draw_row(row, left, top_y, depth)
         right = max(right, row_right)
+    arrays[name] = cores[first_core:]
     if well == "nwell":
         box(NWELL, left - 0.9, bottom - 0.9, right + 0.9, top_y + 0.9)
     if well:
@@ -485,6 +509,30 @@ for net, ys in spans.items():
     if net in PORTS:
         box(PIN, x - WIRE / 2, max(ys) - PAD / 2, x + WIRE / 2, max(ys))
 
+# ==============================================================================
+# Centroids and area
+# ==============================================================================
+# Read back from the placed Activ and MIM, in doubled database units, so a
+# symmetric array gives exactly zero.
+def centre2(instance, block):
+    core = instance.bbox_per_layer(layout.layer(*(MIM if block == "caps" else ACTIV)))
+    return core.left + core.right, core.bottom + core.top
+
+
+print("bandpass: centroid offsets from the array centre")
+print(f"  {'group':8} {'dx um':>8} {'dy um':>8}")
+for group, block, prefix in MATCHED:
+    frame = db.Box()
+    for _, instance in arrays[block]:
+        frame += instance.bbox_per_layer(layout.layer(*(MIM if block == "caps" else ACTIV)))
+    units = [centre2(instance, block) for name, instance in arrays[block] if name.startswith(prefix)]
+    if not units:
+        raise SystemExit(f"bandpass.py: no {prefix} units in the {block} block")
+    dx = sum(u[0] for u in units) / len(units) - (frame.left + frame.right)
+    dy = sum(u[1] for u in units) / len(units) - (frame.bottom + frame.top)
+    print(f"  {group:8} {dx * layout.dbu / 2 + 0:8.3f} {dy * layout.dbu / 2 + 0:8.3f}")
+
 area = top.dbbox()
-print(f"bandpass: {area.width():.2f} x {area.height():.2f} um, {len(bus)} bus tracks")
+print(f"bandpass: width {area.width():.2f} um, height {area.height():.2f} um, "
+      f"{area.width() * area.height():.0f} um2, {len(bus)} bus tracks")
 layout.write(globals().get("output", "build/gds/bandpass.gds"))
