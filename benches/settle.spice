@@ -15,8 +15,8 @@ Vstep  stepped  vcm     0
 Vsel   sel_s   0 {vddl}
 Rsel   sel_s   sel 1k
 
-* three Clf units of the stage, read for the charge on x
-Cclf   clf_ref 0       cmim_core l=36.51 w=36.51 scale=3
+* six Clf units of the stage, read for the charge on x
+Cclf   clf_ref 0       cmim_core l=25.8 w=25.8 scale=6
 Rclf   clf_ref 0       1k
 
 .control

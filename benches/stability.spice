@@ -23,22 +23,28 @@ Ioa    0     oa_probe  0
 XOAsa  xch.xoa.draina   oa_probe  xch.xoa.rna  0  sg13_hv_nmos w=48u l=4u ng=6
 XOAsb  xch.xoa.drainb   oa_probe  xch.xoa.rnb  0  sg13_hv_nmos w=48u l=4u ng=6
 
-* Miller loop break: a negative copy of each stage's Clf (same model, three
+* Miller loop break: a negative copy of each stage's Clf (same model, six
 * units) cancels it in AC, and a real copy in the same orientation closes the
 * loop through a zero-valued probe. Names of devices are not used, because the
 * extracted stage renumbers them.
-Cneg1  xch.bp1_out  xch.xbp1.x  cmim_core l=36.51 w=36.51 scale=-3
+Cneg1  xch.bp1_out  xch.xbp1.x  cmim_core l=25.8 w=25.8 scale=-6
 Vmil1  xch.bp1_out  mil1  0
 Imil1  0     mil1   0
-XClf1a mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
-XClf1b mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
-XClf1c mil1  xch.xbp1.x  cap_cmim w=36.51u l=36.51u
-Cneg2  xch.bp2_out  xch.xbp2.x  cmim_core l=36.51 w=36.51 scale=-3
+XClf1a mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+XClf1b mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+XClf1c mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+XClf1d mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+XClf1e mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+XClf1f mil1  xch.xbp1.x  cap_cmim w=25.8u l=25.8u
+Cneg2  xch.bp2_out  xch.xbp2.x  cmim_core l=25.8 w=25.8 scale=-6
 Vmil2  xch.bp2_out  mil2  0
 Imil2  0     mil2   0
-XClf2a mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
-XClf2b mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
-XClf2c mil2  xch.xbp2.x  cap_cmim w=36.51u l=36.51u
+XClf2a mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
+XClf2b mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
+XClf2c mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
+XClf2d mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
+XClf2e mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
+XClf2f mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
