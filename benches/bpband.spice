@@ -18,5 +18,6 @@ meas ac f_low_hz when gain_db=edge rise=1
 meas ac f_high_hz when gain_db=edge fall=last
 let g = 10^(peak_db/20)
 echo "g_vv = $&g"
+rusage time
 .endc
 .end

@@ -30,5 +30,6 @@ meas tran least_source_v min vsd_source from=2m to=12m
 
 linearize v(out)
 wrdata bpswing.dat v(out)
+rusage time
 .endc
 .end
