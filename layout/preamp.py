@@ -71,10 +71,10 @@ PORTS = ["inp", "inn", "out", "vdd", "vss", "ipre", "short"]
 # at the outer edge of the bus.
 EDGE = "short"
 
-# Each input is held to 50 fF of wiring: two empty tracks on each side of it
-# in every channel and on the bus.
-QUIET = ["inp", "inn"]
-QUIET_GAP = 2
+# Empty tracks on each side of a net in every channel and on the bus. Each
+# input is held to 50 fF to anything but its own well, and the drains and mid
+# are kept apart from their neighbours so that dp and out load alike.
+SPACE = {"inp": 2, "inn": 2, "dp": 1, "out": 1, "mid": 1}
 
 # ==============================================================================
 # Floor plan
@@ -333,13 +333,13 @@ def row_nets(row):
 
 
 def slots(nets):
-    """{net: track number}, with QUIET_GAP free tracks on each side of a quiet net."""
-    found, slot = {}, 0
+    """{net: track number}, with SPACE free tracks on each side of a spaced net."""
+    found, slot, last = {}, 0, None
     for net in nets:
-        if net in QUIET and slot and list(found)[-1] not in QUIET:
-            slot += QUIET_GAP
+        if last is not None:
+            slot += 1 + max(SPACE.get(net, 0), SPACE.get(last, 0))
         found[net] = slot
-        slot += 1 + QUIET_GAP if net in QUIET else 1
+        last = net
     return found
 
 
