@@ -99,9 +99,9 @@ BLOCKS = [("caps",      None,        None,  [["XCi.1", "XCi.2"], ["XCi.3", "XCi.
                                              [("XRsinkp", "XRsinkn")],
                                              ["XRpdio", "XRrefs", "XRcmt", "XRrps", "XRtail", "XRcz"]])]
 
-# Rows of the input pair in one block each, so that XMinp sits in the first and
-# last and XMinn in the middle two: ABBA down the column, one centroid.
-PAIR_ROWS = 2               # units of each input device in one row
+# A device named in several rows has its units shared out among them. XMinp is
+# in the first and last pair rows and XMinn in the middle two, each row its own
+# well, so the pair runs ABBA up the column and both centroids meet.
 ROW_WIDTH = 104.0           # device rows, right of the bus
 TAP_REACH = 18.0            # latch-up: every Activ within 20 um of a tap
 
@@ -169,6 +169,17 @@ def place(cell, x, y):
 DEVICE = {device[0]: device for device in MOS}
 RESISTOR = {resistor[0]: resistor for resistor in RES}
 CAPACITOR = {capacitor[0]: capacitor for capacitor in CAPS}
+
+ROWS_OF = {}
+for _, _, _, orders in BLOCKS:
+    for entry in (entry for order in orders for entry in order):
+        for name in entry if isinstance(entry, tuple) else [entry]:
+            base = name.partition(".")[0]
+            if not base.startswith("dummy:"):
+                ROWS_OF[base] = ROWS_OF.get(base, 0) + 1
+unplaced = [name for name in list(DEVICE) + list(RESISTOR) + list(CAPACITOR) if name not in ROWS_OF]
+if unplaced:
+    raise SystemExit(f"preamp.py: devices in no row: {unplaced}")
 
 # ==============================================================================
 # Items: a placed PCell and its terminals (x, y, net, metal level)
@@ -292,7 +303,10 @@ def fill_rows(items, well, body):
 
 def units(name):
     if name in DEVICE:
-        return [mos_item(name) for _ in range(DEVICE[name][9])]
+        count, rows = DEVICE[name][9], ROWS_OF[name]
+        if count % rows:
+            raise SystemExit(f"preamp.py: {name} has {count} units, which {rows} rows cannot share")
+        return [mos_item(name) for _ in range(count // rows)]
     if name in RESISTOR:
         return resistor_segments(name)
     base, _, unit = name.partition(".")
@@ -312,8 +326,6 @@ def expand(order, body):
                 items += [first[n], second[n]] if n % 2 == 0 else [second[n], first[n]]
         elif entry.startswith("dummy:"):
             items.append(dummy_item(entry[6:], body or "vss"))
-        elif entry in ("XMinp", "XMinn"):
-            items += units(entry)[:PAIR_ROWS]
         else:
             items += units(entry)
     return items
@@ -372,11 +384,6 @@ def draw_row(row, x0, y0):
 # Plan: every PCell once, then the bus from the nets that leave a row
 # ==============================================================================
 plan = [(name, well, body, block_rows(well, body, orders)) for name, well, body, orders in BLOCKS]
-for device in DEVICE:
-    placed = sum(order.count(device) + sum(entry.count(device) for entry in order if isinstance(entry, tuple))
-                 for _, _, _, orders in BLOCKS for order in orders)
-    if placed != (DEVICE[device][9] // PAIR_ROWS if device in ("XMinp", "XMinn") else 1):
-        raise SystemExit(f"preamp.py: {device} placed {placed} times")
 
 
 def ring(net):
