@@ -68,12 +68,12 @@ records-step: records-fit
 records-spikes: records-fit
 	$(VENV)/bin/python -m model.records build/records/fit/spec/model/tt/channel.model build/records/spikes spikes
 
-# column sequencer for the d_cosim record bench
-COSIM := build/colseq_cosim.vvp
+# column sequencer for the record bench
+COSIM := build/colseq_record.vvp
 
-$(COSIM): benches/colseq_cosim.sv rtl/colseq.sv
+$(COSIM): benches/colseq_record.sv rtl/colseq.sv
 	mkdir -p build
-	iverilog -g2012 -Wall -o $@ -s colseq_cosim $^
+	iverilog -g2012 -Wall -o $@ -s colseq_record $^
 
 # one bench at one corner while designing
 bench: venv $(COSIM)

@@ -1,14 +1,14 @@
 # ==============================================================================
-# measure/record_run.py - record bench with the sequencer in d_cosim
+# measure/record_run.py - record bench on the sequencer's own vectors
 # ==============================================================================
-"""Runs benches/record.spice at the corner of $SIGNOFF_HEADER and measures it.
+"""Runs the column sequencer in Icarus, then benches/record.spice on its outputs.
 
-ngspice at times stops the record at a select edge from d_cosim, when Newton fails there
-however far the step is cut. The same deck then runs through with another output delay, so
-a stopped run is repeated with the next delay in DELAYS, and the number of runs is printed. Any other failure ends the
-bench at once.
+The record deck has no path from the analog side back to the sequencer, so the
+sequencer's outputs are made first, by benches/colseq_record.sv on rtl/colseq.sv, and
+PWL sources on vddl play them back in the deck.
 """
 
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -18,83 +18,88 @@ from .decks import ROOT, bench_environment, fixture, simulate
 from .waves import MeasureError, emit
 
 DECK = ROOT / "benches" / "record.spice"
-SEQUENCER = "$ROOT/build/colseq_cosim.vvp"
-DELAY = "delay=1.1u"
-DELAYS = tuple(f"{tenths / 10:.1f}u" for tenths in range(11, 21))
-STOPPED = "Timestep too small"
+SEQUENCER = ROOT / "build" / "colseq_record.vvp"
+SOURCES = "sequencer.spice"
+STOP_NS = 3.1e6
+EDGE = 5e-9
+
+# output bits of the Icarus bench, left first: (source, node, level of a 1). Settle
+# leaves the bench inverted, so its source sits at vddl for a 0.
+OUTPUTS = (("Vsettleq", "settle_q", "0"), ("Vselq", "sel_q", "{vddl}"),
+           ("Vnselq", "nsel_q", "{vddl}"), ("Vshortq", "short_q", "{vddl}"))
+LOW = {"Vsettleq": "{vddl}"}
 
 
-def deck(header, netlist, delay, source=DECK):
-    """The record deck on the corner's cells, with the given d_cosim output delay.
-
-    ngspice lowers the case of a model's string parameters, so the compiled sequencer is
-    named by a link in the run's folder (see link_sequencer), not by its path.
-    """
+def deck(header, netlist, source=DECK):
+    """The record deck on the corner's cells."""
     lines = Path(source).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include $ROOT/benches/fixture.spice"):
-            continue
-        line = line.replace(SEQUENCER, "./" + Path(SEQUENCER).name)
-        body.append(line.replace("$ROOT", str(ROOT)))
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
+            if not line.startswith(".include $ROOT/benches/fixture.spice")]
     text = "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
-    if text.count(DELAY) != 1:
-        raise MeasureError(f"{Path(source).name}: no single '{DELAY}' for the output delay")
-    return text.replace(DELAY, f"delay={delay}")
+    if f".include {SOURCES}" not in text:
+        raise MeasureError(f"{Path(source).name}: the sequencer's sources {SOURCES} are not included")
+    return text
 
 
-def link_sequencer(folder):
-    """Link the compiled sequencer into the run's folder; it must exist."""
-    target = Path(SEQUENCER.replace("$ROOT", str(ROOT)))
-    if not target.is_file():
-        raise MeasureError(f"no compiled sequencer {target}; make builds it")
-    link = Path(folder) / target.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(target)
+def changes(text):
+    """[(seconds, bits)] from the Icarus bench's lines, the last state at each time."""
+    states = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2 or len(fields[1]) != len(OUTPUTS) or set(fields[1]) - {"0", "1"}:
+            raise MeasureError(f"sequencer line {number}: unreadable {line!r}")
+        try:
+            nanoseconds = float(fields[0])
+        except ValueError as error:
+            raise MeasureError(f"sequencer line {number}: {error}") from error
+        states[nanoseconds] = fields[1]
+    if not states or min(states) != 0.0:
+        raise MeasureError("the sequencer wrote no state at time 0")
+    return [(nanoseconds * 1e-9, states[nanoseconds]) for nanoseconds in sorted(states)]
 
 
-def loaded(log):
-    """False when d_cosim ran without the sequencer, which leaves its outputs at 0."""
-    return "co-simulator" not in log and "Unable to open" not in log
+def sources(steps):
+    """One PWL source a bit, each change a ramp of EDGE from the change's time."""
+    lines = []
+    for bit, (name, node, high) in enumerate(OUTPUTS):
+        level = {"1": high, "0": LOW.get(name, "0")}
+        points = [("0", level[steps[0][1][bit]])]
+        last_change = -1.0
+        for (seconds, bits), (_, before) in zip(steps[1:], steps):
+            if bits[bit] == before[bit]:
+                continue
+            if seconds < last_change + EDGE:
+                raise MeasureError(f"{node} changes twice within {EDGE * 1e9:g} ns at {seconds:g} s")
+            points += [(f"{seconds:.12g}", level[before[bit]]), (f"{seconds + EDGE:.12g}", level[bits[bit]])]
+            last_change = seconds
+        pairs = " ".join(f"{time} {value}" for time, value in points)
+        lines.append(f"{name:<9}{node:<9}0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
 
 
-def stopped(log):
-    """True for a run that ngspice stopped with a timestep too small."""
-    return STOPPED in log
-
-
-def run(folder, text):
-    """One run of the deck. False if it stopped with a timestep too small."""
-    product = folder / "record.dat"
-    product.unlink(missing_ok=True)
-    deck_path = folder / "run.sp"
-    deck_path.write_text(text)
-    try:
-        simulate(folder, deck_path, product.name)
-    except MeasureError:
-        if stopped((folder / "run.log").read_text(errors="replace")):
-            return False
-        raise
-    log = (folder / "run.log").read_text(errors="replace")
-    if not loaded(log):
-        raise MeasureError("d_cosim did not load the sequencer; see run.log")
-    return not stopped(log)
+def sequence(folder):
+    """Run the compiled sequencer bench and write its sources into the run's folder."""
+    if not SEQUENCER.is_file():
+        raise MeasureError(f"no compiled sequencer {SEQUENCER}; make builds it")
+    raw = folder / "sequencer.txt"
+    result = subprocess.run(["vvp", "-n", str(SEQUENCER), f"+vectors={raw}", f"+stop_ns={STOP_NS:.0f}"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "sequencer.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not raw.is_file():
+        raise MeasureError("the sequencer bench failed; see sequencer.log")
+    (folder / SOURCES).write_text(sources(changes(raw.read_text())))
 
 
 def main():
     begin = time.perf_counter()
     folder, header, netlist = bench_environment()
 
-    link_sequencer(folder)
-    for number, delay in enumerate(DELAYS, start=1):
-        if run(folder, deck(header, netlist, delay)):
-            break
-        (folder / "run.log").rename(folder / f"stopped_{number}.log")
-    else:
-        raise MeasureError(f"every run stopped with a timestep too small ({len(DELAYS)} delays)")
+    sequence(folder)
+    deck_path = folder / "run.sp"
+    deck_path.write_text(deck(header, netlist))
+    simulate(folder, deck_path, "record.dat")
 
     post_record.main(folder)
-    emit("runs", float(number))
     emit("run_s", time.perf_counter() - begin)
 
 

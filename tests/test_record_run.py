@@ -1,18 +1,12 @@
 # ==============================================================================
-# tests/test_record_run.py - record bench deck and its repeated runs
+# tests/test_record_run.py - record deck and the sequencer's vectors
 # ==============================================================================
+import subprocess
+
 import pytest
 
 from measure import record_run
 from measure.waves import MeasureError
-
-STOPPED_LOG = """Doing analysis at TEMP = 27.000000
-doAnalyses: TRAN:  Timestep too small; time = 0.00260705, timestep = 2.5e-19: trouble with node "vdd"
-tran simulation(s) aborted
-"""
-CLEAN_LOG = """Doing analysis at TEMP = 27.000000
-Total analysis time (seconds) = 180.1
-"""
 
 
 def source(tmp_path, body):
@@ -24,108 +18,77 @@ def source(tmp_path, body):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def test_deck_takes_the_corner_cells_and_the_delay(tmp_path):
-    path = source(tmp_path, ".include $ROOT/benches/fixture.spice\n"
-                            ".model sequencer d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n+ delay=1.1u\n")
-    text = record_run.deck("/corner/header.spice", "/corner/netlist.spice", "1.2u", path)
+def test_deck_takes_the_corner_cells(tmp_path):
+    path = source(tmp_path, ".include $ROOT/benches/fixture.spice\n.include sequencer.spice\n")
+    text = record_run.deck("/corner/header.spice", "/corner/netlist.spice", path)
     lines = text.splitlines()
     assert lines[0] == "* record.spice - test deck"
     assert ".include /corner/header.spice" in lines
     assert ".include /corner/netlist.spice" in lines
     assert "$ROOT" not in text
     assert "benches/fixture.spice" not in text
-    assert "+ delay=1.2u" in lines
-    assert "delay=1.1u" not in text
 
 
-def test_deck_names_the_sequencer_by_its_link(tmp_path):
-    path = source(tmp_path, ".model sequencer d_cosim sim_args=[\"$ROOT/build/colseq_cosim.vvp\"]\n"
-                            "+ delay=1.1u\n")
-    text = record_run.deck("h.spice", "n.spice", "1.1u", path)
-    assert 'sim_args=["./colseq_cosim.vvp"]' in text
+def test_deck_must_include_the_sources(tmp_path):
+    with pytest.raises(MeasureError, match="not included"):
+        record_run.deck("h.spice", "n.spice", source(tmp_path, ".include other.spice\n"))
 
 
-def test_link_sequencer_needs_the_compiled_file(tmp_path, monkeypatch):
-    monkeypatch.setattr(record_run, "SEQUENCER", "$ROOT/build/missing.vvp")
+def test_the_product_deck_has_no_event_device():
+    text = record_run.deck("h.spice", "n.spice")
+    assert ".include sequencer.spice" in text
+    assert not [line for line in text.splitlines() if line.startswith("A")]
+
+
+# ---------------------------------------------------------------------------
+# Vectors
+# ---------------------------------------------------------------------------
+def test_changes_keep_the_last_state_at_each_time():
+    steps = record_run.changes("0.000 0001\n0.000 0001\n5384.615 0101\n5384.615 0100\n")
+    assert steps == [(0.0, "0001"), (pytest.approx(5.384615e-6), "0100")]
+
+
+@pytest.mark.parametrize("text", ["", "5.0 0001\n", "0.0 001\n", "0.0 00x1\n", "0.0\n", "zero 0001\n"])
+def test_changes_refuse_bad_lines(text):
+    with pytest.raises(MeasureError):
+        record_run.changes(text)
+
+
+def test_sources_ramp_each_change():
+    lines = record_run.sources([(0.0, "0001"), (5.384615e-6, "0101"), (6.053846e-6, "1001")]).splitlines()
+    assert lines[0] == "Vsettleq settle_q 0 pwl(0 {vddl} 6.053846e-06 {vddl} 6.058846e-06 0)"
+    assert lines[1] == "Vselq    sel_q    0 pwl(0 0 5.384615e-06 0 5.389615e-06 {vddl} 6.053846e-06 {vddl} 6.058846e-06 0)"
+    assert lines[2] == "Vnselq   nsel_q   0 pwl(0 0)"
+    assert lines[3] == "Vshortq  short_q  0 pwl(0 {vddl})"
+
+
+def test_sources_refuse_a_change_inside_a_ramp():
+    with pytest.raises(MeasureError, match="twice"):
+        record_run.sources([(0.0, "0000"), (1e-6, "0100"), (1.002e-6, "0000")])
+
+
+def test_sequence_needs_the_compiled_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_run, "SEQUENCER", tmp_path / "missing.vvp")
     with pytest.raises(MeasureError, match="no compiled sequencer"):
-        record_run.link_sequencer(tmp_path)
+        record_run.sequence(tmp_path)
 
 
-def test_link_sequencer_links_into_the_folder(tmp_path, monkeypatch):
-    (tmp_path / "build").mkdir()
-    (tmp_path / "run").mkdir()
-    target = tmp_path / "build" / "built.vvp"
-    target.write_text("#! vvp\n")
-    monkeypatch.setattr(record_run, "SEQUENCER", str(target))
-    record_run.link_sequencer(tmp_path / "run")
-    link = tmp_path / "run" / "built.vvp"
-    assert link.is_symlink()
-    assert link.resolve() == target.resolve()
-
-
-@pytest.mark.parametrize("body", ["* no delay\n", "+ delay=1.1u\n+ delay=1.1u\n"])
-def test_deck_needs_one_delay(tmp_path, body):
-    with pytest.raises(MeasureError):
-        record_run.deck("h.spice", "n.spice", "1.1u", source(tmp_path, body))
-
-
-def test_the_product_deck_has_its_delay():
-    text = record_run.deck("h.spice", "n.spice", "1.3u")
-    assert "delay=1.3u" in text
-    assert "colseq_cosim.vvp" in text
-
-
-# ---------------------------------------------------------------------------
-# Repeated runs
-# ---------------------------------------------------------------------------
-def test_stopped_reads_the_log():
-    assert record_run.stopped(STOPPED_LOG)
-    assert not record_run.stopped(CLEAN_LOG)
-
-
-def fake_simulate(log, error=None):
-    def simulate(folder, deck, product):
-        (folder / "run.log").write_text(log)
-        if error:
-            raise MeasureError(error)
-        (folder / product).write_text("time\n")
-    return simulate
-
-
-@pytest.mark.parametrize("log, error, ends", [
-    (CLEAN_LOG, None, True),
-    (STOPPED_LOG, None, False),
-    (STOPPED_LOG, "run.sp: Error: tran simulation(s) aborted", False),
-])
-def test_run_tells_a_stopped_run(tmp_path, monkeypatch, log, error, ends):
-    monkeypatch.setattr(record_run, "simulate", fake_simulate(log, error))
-    assert record_run.run(tmp_path, "* deck\n") is ends
-
-
-def test_run_refuses_a_sequencer_that_did_not_load(tmp_path, monkeypatch):
-    log = "x.vvp: Unable to open input file.\n" \
-          "Warning: mismatched XSPICE/co-simulator output counts: 4/0.\n" + CLEAN_LOG
-    monkeypatch.setattr(record_run, "simulate", fake_simulate(log))
-    with pytest.raises(MeasureError, match="did not load"):
-        record_run.run(tmp_path, "* deck\n")
-
-
-def test_run_passes_other_failures_on(tmp_path, monkeypatch):
-    monkeypatch.setattr(record_run, "simulate", fake_simulate(CLEAN_LOG, "run.sp: no record.dat"))
-    with pytest.raises(MeasureError):
-        record_run.run(tmp_path, "* deck\n")
-
-
-def test_every_run_stopped_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
-    monkeypatch.setattr(record_run, "simulate", fake_simulate(STOPPED_LOG))
-    sequencer = tmp_path / "build" / "colseq_cosim.vvp"
-    sequencer.parent.mkdir()
-    sequencer.write_text("#! vvp\n")
-    monkeypatch.setattr(record_run, "SEQUENCER", str(sequencer))
-    with pytest.raises(MeasureError, match="every run stopped"):
-        record_run.main()
-    assert {path.name for path in tmp_path.glob("stopped_*.log")} == \
-        {f"stopped_{number}.log" for number in range(1, len(record_run.DELAYS) + 1)}
+def test_sequencer_bench_gives_the_frame(tmp_path):
+    """The compiled bench, as make builds it: settle held for the first frame,
+    then this channel's window once a frame, 669 ns long."""
+    built = tmp_path / "record.vvp"
+    root = record_run.ROOT
+    subprocess.run(["iverilog", "-g2012", "-o", str(built), "-s", "colseq_record",
+                    str(root / "benches" / "colseq_record.sv"), str(root / "rtl" / "colseq.sv")], check=True)
+    raw = tmp_path / "raw.txt"
+    subprocess.run(["vvp", "-n", str(built), f"+vectors={raw}", "+stop_ns=150000"], check=True,
+                   capture_output=True)
+    steps = record_run.changes(raw.read_text())
+    assert steps[0] == (0.0, "0001")
+    rises = [seconds for (seconds, bits), (_, before) in zip(steps[1:], steps) if bits[1] == "1" and before[1] == "0"]
+    falls = [seconds for (seconds, bits), (_, before) in zip(steps[1:], steps) if bits[1] == "0" and before[1] == "1"]
+    assert len(rises) == 3 and len(falls) == 3
+    assert [b - a for a, b in zip(rises, rises[1:])] == [pytest.approx(50e-6)] * 2
+    assert [f - r for r, f in zip(rises, falls)] == [pytest.approx(669.231e-9, abs=1e-12)] * 3
+    settle_released = [seconds for seconds, bits in steps if bits[0] == "1"]
+    assert settle_released and 50e-6 < settle_released[0] < 60e-6

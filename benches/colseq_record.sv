@@ -1,36 +1,33 @@
 //==============================================================================
-// colseq_cosim.sv - column sequencer wrapped for ngspice d_cosim
+// colseq_record.sv - column sequencer run for the record bench
 //==============================================================================
-// Simulation only. d_cosim takes one input and one output vector, and the
-// first node in the SPICE instance's list is the most significant bit.
-//
-// The array controller's slot clock and frame strobe (hold) are made here,
-// from Verilog delays, and only reset and request come from SPICE. A clock
-// from SPICE put four analog breakpoints into every 769 ns slot and made the
-// record about five times longer than the same record from pulse sources;
-// made here, the clock costs the analog side nothing, and ngspice only cuts
-// a step where a select or settle output changes.
+// Simulation only. The array controller's slot clock and frame strobe (hold)
+// are made here, reset is released in the middle of the second slot and
+// request stays low, as the record deck had them. Every change of the four
+// outputs the deck needs is written to +vectors=FILE as "time_ns bits", and
+// the run ends at +stop_ns=N. measure/record_run.py turns the file into a
+// d_source vector for ngspice.
 `timescale 1ns / 1ps
 
-module colseq_cosim #(
+module colseq_record #(
     parameter real FRAME_NS = 50000.0,  // 20 kS/s a channel
     parameter int  SLOTS    = 65,       // 64 channels and the dummy reference
     parameter real HIGH_NS  = 100.0,    // clock high time, the break between selects
     parameter int  HOLD_AT  = 4,        // slot in which the frame strobe rises
     parameter int  HOLD_FOR = 4         // strobe length, slots
-) (
-    input  logic [1:0] controls,        // {rst_n, request}
-    output logic [3:0] selects          // {settle_n, sel[0], neighbour, inshort}
 );
 
     localparam real SLOT_NS = FRAME_NS / SLOTS;
 
     logic        clk  = 1'b0;
     logic        hold = 1'b0;
+    logic        rst_n;
+    logic        request = 1'b0;
     logic [SLOTS-1:0] sel;
     logic        settle;
     logic        inshort;
     logic        neighbour = 1'b0;
+    logic [3:0]  selects;
 
     // Clock edges and strobe changes are placed on absolute times, so the
     // picosecond rounding of each delay does not add up over a record. The
@@ -48,11 +45,17 @@ module colseq_cosim #(
         slot = slot + 1;
     end
 
+    // reset asserted at time 0 (from x, so the sequencer sees its edge)
+    initial begin
+        rst_n = 1'b0;
+        #(1.5 * SLOT_NS) rst_n = 1'b1;
+    end
+
     colseq #(.SLOTS(SLOTS)) sequencer (
         .clk     (clk),
-        .rst_n   (controls[1]),
+        .rst_n   (rst_n),
         .hold    (hold),
-        .request (controls[0]),
+        .request (request),
         .sel     (sel),
         .settle  (settle),
         .inshort (inshort)
@@ -65,9 +68,32 @@ module colseq_cosim #(
     always @(posedge sel[1] or negedge sel[SLOTS-1])
         neighbour <= sel[1];
 
-    // Settle leaves inverted. d_cosim gives no output before the transient,
-    // so its nodes read 0 in the operating point, and the inverting driver
-    // then holds settle asserted there, as reset does from time 0.
+    // Settle leaves inverted, and its driver in the deck inverts it back, so
+    // the operating point, which sees the vector's first line, has settle
+    // asserted.
     assign selects = {~settle, sel[0], neighbour, inshort};
+
+    // vectors
+    integer file;
+    real    stop_ns;
+    string  path;
+
+    initial begin
+        if (!$value$plusargs("vectors=%s", path) || !$value$plusargs("stop_ns=%f", stop_ns)) begin
+            $display("colseq_record: +vectors=FILE and +stop_ns=N are needed");
+            $finish;
+        end
+        file = $fopen(path, "w");
+        if (file == 0) begin
+            $display("colseq_record: cannot write %s", path);
+            $finish;
+        end
+        #(stop_ns);
+        $fclose(file);
+        $finish;
+    end
+
+    always @(selects)
+        $fstrobe(file, "%0.3f %b", $realtime, selects);
 
 endmodule
