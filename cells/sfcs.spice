@@ -22,7 +22,7 @@ XMpcd   pcs   pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ PMOS unit 2 uA
 XMpcr   vcas  pcs   vdd   vdd sg13_hv_pmos w=20u  l=10u ng=2    $ 1:1 into the replica
 XMcasr  vcas  vcas  vb    vss sg13_hv_nmos w=20u  l=2u  ng=2    $ one cascode unit, 2 uA
 XMrep   vb    vb    srep  vss sg13_hv_nmos w=20u  l=1u  ng=2    $ one CS unit, 2 uA
-XRS2r   srep  vss   vss   rhigh w=1.6u l=117u  b=0              $ 5x RS2, width scaled
+XRS2r   srep  vss   vss   rhigh w=1.6u l=119u  b=0              $ 5x RS2, one RS2 unit
 
 *------------------------------------------------------------------------------
 * Coupling
@@ -46,13 +46,21 @@ XMset   gate  clamp vb    vb   sg13_hv_nmos w=0.5u l=0.5u ng=1  $ settle switch 
 * its current to RL2 on vss, so the output carries no supply ripple. The
 * cascode keeps the mirror diode, which follows vdd, off the CS drain, whose
 * overlap capacitance would otherwise put the ripple on the coupling node.
-XRS2    scs   vss   vss   rhigh w=8u  l=117u  b=0               $ RS2 20k, 6x 1/gm with body effect
+* RS2 is five units of the replica's own resistor, so the CS carries 5x ics.
+* Five 1.6 um strips are higher than one 8 um strip of the same length, and
+* the stage's current and gain had rested on that difference. The units are
+* 119 um and RL2 is 444 um to keep the gain and the output level.
+XRS2a   scs   vss   vss   rhigh w=1.6u l=119u  b=0              $ RS2 20k in five units, 6x 1/gm with body effect
+XRS2b   scs   vss   vss   rhigh w=1.6u l=119u  b=0
+XRS2c   scs   vss   vss   rhigh w=1.6u l=119u  b=0
+XRS2d   scs   vss   vss   rhigh w=1.6u l=119u  b=0
+XRS2e   scs   vss   vss   rhigh w=1.6u l=119u  b=0
 XMcs    cd    gate  scs   vss sg13_hv_nmos w=100u l=1u ng=10    $ 5 CS units, 10 uA, weak inversion
 XMcas   fold  vcas  cd    vss sg13_hv_nmos w=100u l=2u ng=10    $ 5 cascode units
 XMfd    fold  fold  sfd   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror diode
 XRfd    vdd   sfd   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
 XMfo    out   fold  sfo   vdd sg13_hv_pmos w=40u  l=4u ng=4     $ mirror output, 1:1
 XRfo    vdd   sfo   vss   rhigh w=4u  l=44u   b=0               $ 15k, 0.15 V
-XRL2    out   vss   vss   rhigh w=2u  l=418u  b=0               $ RL2 290k, stage gain 9.5
+XRL2    out   vss   vss   rhigh w=2u  l=444u  b=0               $ RL2 310k, stage gain 9.5, output near 1.9 V
 
 .ends sfcs

@@ -32,11 +32,11 @@ MOS = [("XMsfd",  "nmosHV", "isf",  "isf",   "ssfd", "vss",  20,   10,   2,  1),
 #        name      bottom  top     w     l      parallel  series
 RES = [("XRsfd",  "ssfd", "vss",  1,    73,    1,        1),
        ("XRsnk",  "ssnk", "vss",  2,    73,    1,        1),
-       ("XRS2r",  "srep", "vss",  1.6,  117,   1,        1),
-       ("XRS2",   "scs",  "vss",  8,    117,   5,        1),
+       ("XRS2r",  "srep", "vss",  1.6,  119,   1,        1),
+       ("XRS2",   "scs",  "vss",  8,    119,   5,        1),
        ("XRfd",   "sfd",  "vdd",  4,    44,    1,        1),
        ("XRfo",   "sfo",  "vdd",  4,    44,    1,        1),
-       ("XRL2",   "out",  "vss",  2,    418,   1,        4)]
+       ("XRL2",   "out",  "vss",  2,    444,   1,        4)]
 
 # cap_cmim, top plate first
 CAP_SIDE = 51.5
