@@ -22,10 +22,9 @@ XSH   inshort short   shortb vdd vddl vss                  settledrv
 XCinp inp     vcm     cparasitic c=0.8p
 XCinn inn     vcm     cparasitic c=0.8p
 
-* nets between blocks, estimated from their lengths; the band-pass outputs
-* come with the drawn stage's extraction
+* nets between blocks, estimated from their lengths; the outputs of the
+* follower stage and of both band-pass stages come with their extraction
 XCpa  pa_out  vss     cparasitic c=40f
-XCcs  cs_out  vss     cparasitic c=40f
 XCoa  oa_out  vss     cparasitic c=30f
 
 * this channel's stretch of the column line
