@@ -23,8 +23,8 @@ XCinp inp     vcm     cparasitic c=0.8p
 XCinn inn     vcm     cparasitic c=0.8p
 
 * nets between blocks, estimated from their lengths; the outputs of the
-* follower stage and of both band-pass stages come with their extraction
-XCpa  pa_out  vss     cparasitic c=40f
+* preamplifier, the follower stage and both band-pass stages come with their
+* extraction
 XCoa  oa_out  vss     cparasitic c=30f
 
 * this channel's stretch of the column line
