@@ -241,7 +241,8 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     at ff_cold, so about half of all runs stop whatever the edge. The edges stay at 5 ns,
     and the bench tries ten delays, 1.1 to 2.0 us, which leaves about one chance in a
     thousand that a corner stops at every one. A stop at every delay, or any other
-    failure, fails the bench. The cause inside ngspice is not found.
+    failure, fails the bench. The cause inside ngspice is not found. Design notes 1.27
+    removes the stops.
 
 1.26 Start-up after power-up (channel, all five corners)
     The row asks that supply current, both common-mode loops, the CS output, both band-pass
@@ -289,6 +290,58 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
 
     Settle now ends one whole frame after reset. The row reads 60.5 to 61.0 us at the five
     corners with the schematic blocks and the drawn band-pass stage.
+
+1.27 Record stops at select edges (record bench, tt and ff_cold)
+    A stopped run at tt (delay 1.2 us) was cut to the first 110 us, where it stopped again at
+    106.585 us, at the start of a select edge. The last accepted time point lay exactly on
+    the edge, and every step after it failed Newton down to the least step. Without the
+    neighbour's switch, with 20 ns edges, without KLU or without the raised trtol that cut
+    run went through, but so sensitive a case shows only that the stop moves. The full
+    record was then run with the same select, settle and short edges from PWL sources in
+    place of d_cosim and the bridges: four runs at tt, with the edges of the delays 1.1 to
+    1.4 us, all went through, against two stops in three d_cosim runs at tt on the same
+    circuit. The same edges from a d_source vector through the same dac_bridges went
+    through four times with the schematic preamplifier, but stopped once at the first
+    select edge with the drawn one. Fix: ``measure/record_run.py`` runs the sequencer in
+    Icarus first (``benches/colseq_record.sv`` on ``rtl/colseq.sv``, reset and request as the
+    deck had them) and writes each output change as a 5 ns ramp of a PWL source. The deck
+    has no path back from the analog side to the sequencer, so its outputs are the same. The
+    record runs once a corner. The stop lies in ngspice's handling of event-driven devices
+    at an edge; its mechanism was not found and no deck without the channel shows it.
+
+1.28 Offset tolerance operating points (offtol bench, ss_cold)
+    Seven operating points, each solved afresh after a reset in one deck, sent one point at
+    ss_cold through gmin and source stepping into a transient op, so both rows
+    read "not measured", and the run took 730 s. The bench is now a command
+    (``measure/offtol.py``). It solves the settle-held point first, then zero offset from it,
+    and each offset from its neighbour nearer zero (10, 15 and 20 mV of each polarity), with
+    the 500 Hz gain from an AC run of its own deck on that point. Only the held point needs
+    gmin stepping. At ss_cold the bench reads 15.40 and -15.42 mV in 17 s.
+
+1.29 Drawn preamplifier loading its electrodes (channel gain bench, tt)
+    With the preamplifier extracted the channel read 17.2 dB, because the input difference
+    walked to -41 mV in 0.4 s and clipped the preamplifier. Both electrodes fed about 60 pA
+    into the inputs in every transient, none at the operating point, and each of the 40
+    extracted fingers of an input device drew 2.5 pA. The schematic with its input pair
+    written as 40 single-finger devices did the same, one 40-finger device did not, and
+    with the input held by a voltage source no current flowed. With ``gmin=1e-15`` the
+    current was gone and the gain bench read 60.68 dB. ngspice puts gmin across each
+    device in a transient, and 80 fingers at 1e-12 S load a 1 Gohm electrode by 8%. The
+    channel's configuration now sets gmin to 1e-15, which the check in section 2.1 had
+    already shown to leave the schematic channel's figures unchanged.
+
+1.30 RS2 drawn as units (SFCS, tt)
+    RS2 drawn as five 1.6 um units of the replica's resistor passed LVS, but the extracted
+    stage gain fell by 4.9%, from 9.47 to 9.01. Five narrow strips are about 4% above one
+    8 um strip, and the CS current had rested on that difference. The schematic now carries
+    RS2 as the same five units of 1.6/119 um, with the replica of one, and RL2 of 444 um
+    keeps the stage gain near 9.5 and its output near 1.9 V.
+
+1.31 Settle recovery read at the window's end (settle bench, all corners)
+    ``recovery_ms`` read 2 at every corner, because a window of one 500 Hz period could end
+    no sooner than 2 ms after release. The windows now start every 0.25 ms from release,
+    and the channel counts as recovered from the start of the first window from which every
+    later one is within 1 dB.
 
 2 Simulation checks
 -------------------

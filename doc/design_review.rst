@@ -11,7 +11,8 @@ the plan and the specification added three cases (R1 to R3). The revision after 
 channel (settle, supply rejection, isolated p-wells) was read once more in the same way, which
 added DR16 to DR20, and the runs of the landed channel at tt added the repairs S1 to S7. The
 power-up input short and the one-frame settle that met the start-up row were broken in the same
-way, in a reading kept apart from their design, which added RV1 to RV3. Each finding that held is listed
+way, in a reading kept apart from their design, which added RV1 to RV3. The plan for the drawn
+channel and the column was read once more in the same way, which added DR21 to DR25. Each finding that held is listed
 below with the failing case, its severity, the fix taken into the circuit and the bench or run
 that shows it. No requirement was eased for any of them.
 
@@ -262,3 +263,41 @@ five corners of the specification unless the row says otherwise.
      - minor
      - Rewritten from the clean-clone run.
      - datasheet sections 1 and 7
+   * - DR21
+     - About one record run in two stopped with a timestep too small at a select edge and was
+       rerun with another d_cosim output delay; with dearer extracted blocks that gamble
+       fails CI by chance and breaks the run-time budget.
+     - blocker
+     - The sequencer runs in Icarus before the deck and its outputs drive the deck through
+       PWL sources, so the analog solver sees no event-driven device. The rerun loop is gone
+       (design notes 1.27). Every bench prints its CPU time (``cpu_s``).
+     - record bench, one run a corner; ``cpu_s`` of every bench in the CI log
+   * - DR22
+     - The model's power-up record cannot fail: no input-short pin, no gate-charge kick, and
+       one hand-set voltage scale for three pseudo-resistor structures.
+     - major
+     - Taken by the issue "A power-up that needs nothing from the array, on a model that can
+       tell".
+     - not yet covered
+   * - DR23
+     - A second follower of the same kind has no headroom at 3.0 V, and an NMOS follower
+       swings below vss.
+     - major
+     - Taken by the issue "Column crosstalk closed, and the output amplifier and column
+       switch drawn".
+     - not yet covered
+   * - DR24
+     - A -60 dB crosstalk row is below the simulator's tolerance at reltol 1e-3.
+     - major
+     - Taken by the issue "Column crosstalk closed, and the output amplifier and column
+       switch drawn".
+     - not yet covered
+   * - DR25
+     - Nine pair units a device cannot share a centre, and 2 pF capacitor units in groups of
+       2, 3 and 1 cannot be centred within 120 um.
+     - major
+     - Pair at ten units a device in palindromic rows. Cc, Clf and Chf as 4, 6 and 2 units of
+       1 pF in one column, each group point-symmetric about the centre, between dummy strips.
+       The stage is 104.2 um wide.
+     - bandpass configuration (DRC, LVS, bp_linear_1vpp); centroid offsets printed by
+       ``layout/bandpass.py``, zero for every group (layout note section 3.1)
