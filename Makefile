@@ -7,7 +7,7 @@ CORNER  ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv pytest signoff test bench clean layout plot crossings logic flow records records-fit records-step records-spikes
+.PHONY: all venv pytest signoff test bench clean layout extracted plot crossings logic flow records records-fit records-step records-spikes
 
 all: test
 
@@ -28,6 +28,15 @@ layout:
 	mkdir -p build/gds
 	for block in $(DRAWN); do \
 	    $(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds || exit 1; \
+	done
+
+# Magic's netlist of every drawn block with the fingers of each device joined, which
+# the channel benches simulate (extract/merge.py says why)
+extracted: venv layout
+	mkdir -p build/extracted
+	for block in $(DRAWN); do \
+	    signoff extract signoff/$$block.toml > /dev/null || exit 1; \
+	    $(VENV)/bin/python -m extract.merge build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
 	done
 
 plot: layout
@@ -76,17 +85,17 @@ $(COSIM): benches/colseq_record.sv rtl/colseq.sv
 	iverilog -g2012 -Wall -o $@ -s colseq_record $^
 
 # one bench at one corner while designing
-bench: venv $(COSIM)
+bench: venv extracted $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv $(COSIM)
+signoff: venv extracted $(COSIM)
 	signoff run $(CONFIG)
 
 # the project's test command: measurements, then the whole sign-off, the
 # drawn blocks alone first and the channel last
 BLOCK_CONFIGS := $(addprefix signoff/,$(addsuffix .toml,$(DRAWN)))
 
-test: pytest layout $(COSIM)
+test: pytest extracted $(COSIM)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	status=0; for config in $(BLOCK_CONFIGS); do signoff run $$config || status=1; done; \

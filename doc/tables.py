@@ -19,9 +19,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # what each row simulates
 SOURCE = {
-    "noise": "schematic .noise",
-    "noise_3uv": "schematic .noise",
-    "electrode_noise": "schematic .noise",
+    "noise": ".noise",
+    "noise_3uv": ".noise",
+    "electrode_noise": ".noise",
     "model_gain": "model and transistors",
     "model_midband": "model",
     "logic_bench": "RTL in Icarus",
@@ -81,8 +81,9 @@ def main(spec, label):
         "",
         f"The table below lists every row at every corner, from {label}. A dash marks a "
         "corner that the row does not cover, a swept row gives its worst value at each corner, "
-        "spreads are sigma/mean over 30 mismatch samples at tt, and the band-pass stages are "
-        "the extracted layout in every channel bench.",
+        "spreads are sigma/mean over 30 mismatch samples at tt, and the preamplifier, the "
+        "follower and CS stage and both band-pass stages are the extracted layout in every "
+        "channel bench.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

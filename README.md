@@ -19,13 +19,13 @@ electrode      +------+   Cc   +------+   Cc   +------+   Cc   +------+   Cc   +
 
 | block | file | circuit |
 |---|---|---|
-| PA | `cells/preamp.spice` | rhigh-degenerated PMOS pair, rhigh load with no DC, common-mode loop at 1.15 V |
-| SFCS | `cells/sfcs.spice` | AC coupling on antiparallel pseudo-resistor diodes into a degenerated NMOS common-source stage, folded through a cascoded PMOS mirror onto RL2 on vss |
+| PA | `cells/preamp.spice` | rhigh-degenerated PMOS pair, rhigh load with no DC, common-mode loop at 1.15 V; drawn in `layout/preamp.py` |
+| SFCS | `cells/sfcs.spice` | AC coupling on antiparallel pseudo-resistor diodes into a degenerated NMOS common-source stage, folded through a cascoded PMOS mirror onto RL2 on vss; drawn in `layout/sfcs.py` |
 | BP | `cells/bandpass.spice` | Miller band-pass stage: Clf multiplied by an NMOS-input amplifier, pseudo-resistors whose gates follow the signal through NMOS followers in isolated p-wells; drawn in `layout/bandpass.py` |
 | OA | `cells/outamp.spice` | AC-coupled follower and replica, degenerated PMOS pair with common-mode loop, output follower |
 | CSW | `cells/colsw.spice` | HV transmission gate onto the column and a level shifter from the 1.2 V select |
 | SD | `cells/settledrv.spice` | level shifter from the 1.2 V `settle` (and, in a second instance, `inshort`) to the switch gates |
-| channel | `cells/channel.spice` | the blocks with estimated wire loads between the schematic blocks |
+| channel | `cells/channel.spice` | the blocks, with estimated wire loads on the outputs of the blocks not yet drawn |
 
 While `settle` is asserted, switches hold every coupling node at its bias and both Miller inputs
 of each band-pass stage at the follower output, and short RK, so the channel recovers within
@@ -77,14 +77,14 @@ part of this repository; its last line is the verdict, and only `SIGNOFF PASS` i
 | tool | use |
 |---|---|
 | `signoff` | runs the benches at the corners and judges the locked limits |
-| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | simulation, with d_cosim for the sequencer |
-| KLayout with the kit's PCells | draws the band-pass stage |
-| Icarus Verilog | the sequencer's benches and its d_cosim model |
+| ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` | simulation |
+| KLayout with the kit's PCells | draws the preamplifier, the follower and CS stage and the band-pass stage |
+| Icarus Verilog | the sequencer's benches, and its run that drives the record bench |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the sequencer's flow |
 | OpenVAF | compiles the Verilog-A model |
 | Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`, installed into `.venv`) | measurements, fits, plots and their tests |
 
-Run the tests and the whole sign-off of the drawn stage and of the channel (this is the command
+Run the tests and the whole sign-off of each drawn block and of the channel (this is the command
 that CI runs):
 
     make test
@@ -94,7 +94,7 @@ The other targets are listed below.
 | target | does |
 |---|---|
 | `make bench BENCH=record CORNER=tt` | one bench at one corner |
-| `make layout`, `make plot` | draws the band-pass stage and plots it |
+| `make layout`, `make plot` | draws every block in `layout/` and plots it |
 | `make logic`, `make flow` | the sequencer's Icarus benches and its stock flow |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make records` | the long records on the model fitted at tt, outside CI |
@@ -114,6 +114,6 @@ The datasheet's tables and plots are made from the spec folder of one `signoff r
 | `benches/` | ngspice decks, the electrode model, the bias references and the shared fixture |
 | `measure/` | measurements called by the benches |
 | `tests/` | tests of the measurements and fits (`cases/`) and the planted faults (`faults/`) |
-| `signoff/` | the configurations of the channel and of the drawn stage, the locked limits copies and the pending list |
-| `layout/` | the klayout.db script of the band-pass stage and its plot |
+| `signoff/` | the configurations of the channel and of each drawn block, the locked limits copies and the pending list |
+| `layout/` | one klayout.db script a drawn block, and the plot script |
 | `doc/` | datasheet, design review, design notes, changes from the original, the layout and corners notes |
