@@ -20,7 +20,7 @@ Vsig   bath_rec vcm sin(0 250u 1k 0 0 0)
 * and the input short becomes a 5 ns ramp of a PWL source on vddl in
 * sequencer.spice, so the analog solver sees no event-driven device. Through
 * d_cosim and dac_bridge, about one run in two stopped with a timestep too small
-* at a select edge (design notes 1.25).
+* at a select edge (design notes 1.27).
 .include sequencer.spice
 Rsettle settle_q settle 1k
 Rsel    sel_q    sel    1k

@@ -343,6 +343,18 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     and the channel counts as recovered from the start of the first window from which every
     later one is within 1 dB.
 
+1.32 Run time with three drawn blocks (channel, all corners)
+    With the preamplifier, the follower stage and both band-pass stages extracted, the gain
+    bench took 396 to 411 s of CPU a corner against 206 s before, over the 5 min a run may
+    take, and the noise bench 101 to 271 s. Magic gives every finger its own device: 596
+    MOS devices in the channel, 205 of them in the preamplifier. ``extract/merge.py`` joins the
+    fingers of each device in a copy of Magic's netlist (205 into 22 in the preamplifier, 49
+    into 15 in the follower stage, 144 into 52 in each band-pass stage) and keeps every wiring
+    capacitor. The gain bench at tt then read 60.6428 dB against 60.6420 dB on Magic's own
+    netlist, with 149 s of CPU against 411 s. The channel simulates the joined copy through
+    the ``extracted`` key of each block, which LVS matches against the schematic as it does
+    Magic's netlist.
+
 2 Simulation checks
 -------------------
 

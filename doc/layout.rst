@@ -9,7 +9,11 @@ at its top and joins them with straight metal on fixed tracks, with no general r
 ``make layout`` draws every block into ``build/gds`` and ``make plot`` writes the plots shown
 below. Each block has its own sign-off configuration (``signoff/preamp.toml``,
 ``signoff/sfcs.toml``, ``signoff/bandpass.toml``) with DRC, LVS, its locked row and a planted
-layout fault, and every channel bench simulates the three blocks extracted.
+layout fault, and every channel bench simulates the three blocks extracted. Magic gives every
+finger of a device its own device, so ``make extracted`` writes a copy of each block's netlist
+in which the fingers of each device are joined (``extract/merge.py``), with every wiring
+capacitor kept, and the channel simulates that copy. The block configurations simulate Magic's
+netlist as it stands.
 
 The blocks' sizes and critical nodes are summarized below.
 
