@@ -12,16 +12,12 @@ Vsig   bath_rec vcm 0
 Vsel   sel_s   0 {vddl}
 Rsel   sel_s   sel 1k
 
-* Common-mode loop breaks: the sinks that each loop steers are switched off below
-* and these copies, driven through a zero-valued probe, carry their current
-Vpa    xch.xpa.cmdrive  pa_probe  0
-Ipa    0     pa_probe  0
-XPAtp  xch.xpa.dp   pa_probe  xch.xpa.stp  0  sg13_hv_nmos w=20u l=10u ng=2
-XPAtn  xch.pa_out   pa_probe  xch.xpa.stn  0  sg13_hv_nmos w=20u l=10u ng=2
-Voa    xch.xoa.ediode   oa_probe  0
-Ioa    0     oa_probe  0
-XOAsa  xch.xoa.draina   oa_probe  xch.xoa.rna  0  sg13_hv_nmos w=48u l=4u ng=6
-XOAsb  xch.xoa.drainb   oa_probe  xch.xoa.rnb  0  sg13_hv_nmos w=48u l=4u ng=6
+* Common-mode loop breaks: measure/stability.py moves the gates of the sinks
+* that each loop steers onto a net of their own (cmtrim in the preamplifier,
+* edtrim in the output amplifier), joined to the loop through a zero-valued
+* probe inside the block, because the extracted blocks renumber their devices.
+Ipa    0     xch.xpa.cmtrim  0
+Ioa    0     xch.xoa.edtrim  0
 
 * Miller loop break: a negative copy of each stage's Clf (same model, six
 * units) cancels it in AC, and a real copy in the same orientation closes the
@@ -50,31 +46,27 @@ XClf2f mil2  xch.xbp2.x  cap_cmim w=25.8u l=25.8u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alter @n.xch.xpa.xmtrimp.nsg13_hv_nmos[mult] = 1e-9
-alter @n.xch.xpa.xmtrimn.nsg13_hv_nmos[mult] = 1e-9
-alter @n.xch.xoa.xmnsa.nsg13_hv_nmos[mult] = 1e-9
-alter @n.xch.xoa.xmnsb.nsg13_hv_nmos[mult] = 1e-9
 op
 
 * preamplifier common-mode loop
-alter @vpa[acmag] = 1
+alter @v.xch.xpa.vcmbreak[acmag] = 1
 ac dec 40 10 1G
-wrdata loop_pa_v.dat v(xch.xpa.cmdrive) v(pa_probe)
-alter @vpa[acmag] = 0
+wrdata loop_pa_v.dat v(xch.xpa.cmdrive) v(xch.xpa.cmtrim)
+alter @v.xch.xpa.vcmbreak[acmag] = 0
 alter @ipa[acmag] = 1
 ac dec 40 10 1G
-let iprobe = -vpa#branch
+let iprobe = -v.xch.xpa.vcmbreak#branch
 wrdata loop_pa_i.dat iprobe
 alter @ipa[acmag] = 0
 
 * output amplifier common-mode loop
-alter @voa[acmag] = 1
+alter @v.xch.xoa.vedbreak[acmag] = 1
 ac dec 40 10 1G
-wrdata loop_oa_v.dat v(xch.xoa.ediode) v(oa_probe)
-alter @voa[acmag] = 0
+wrdata loop_oa_v.dat v(xch.xoa.ediode) v(xch.xoa.edtrim)
+alter @v.xch.xoa.vedbreak[acmag] = 0
 alter @ioa[acmag] = 1
 ac dec 40 10 1G
-let iprobe = -voa#branch
+let iprobe = -v.xch.xoa.vedbreak#branch
 wrdata loop_oa_i.dat iprobe
 alter @ioa[acmag] = 0
 

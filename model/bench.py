@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from measure.decks import emit_run_time, fixture, nodesets, simulate
+from measure.decks import emit_run_time, fixture, simulate
 from measure.sine import amplitude
 from measure.waves import MeasureError, column, emit, read_table
 
@@ -75,9 +75,7 @@ def main():
     probes = " ".join(fit.PROBES)
     simulate(folder, write_deck(folder, "blocks.spice", common | {"PROBES": probes}),
              "blocks_ac.dat")
-    start_point = nodesets(folder / "op.txt")
-    simulate(folder, write_deck(folder, "noise.spice", common | {"NODESET": start_point}),
-             "noise.dat")
+    simulate(folder, write_deck(folder, "noise.spice", common), "noise.dat")
     simulate(folder, write_deck(folder, "preamp.spice", common), "preamp.dat")
     simulate(folder, write_deck(folder, "gain.spice",
                                 common | {"STOP": STOP}), "gain.dat")

@@ -1,13 +1,13 @@
 * noise.spice - input-referred noise spectrum, electrode shorted
 *==============================================================================
-* Model bench: .noise on the sparse solver from the blocks' operating point
+* Model bench: .noise on the sparse solver
 *==============================================================================
 @FIXTURE@
 
-* KLU breaks .noise. The nodes start from the operating point that the AC run
-* found, so the sparse solver converges at once instead of in half a minute.
+* KLU breaks .noise. Started from the blocks' operating point, the sparse
+* solver fell back to a transient op once the drawn blocks were extracted, so
+* it finds its own point, by source stepping, in about half a minute.
 .options gminsteps=10 itl1=300
-@NODESET@
 
 Vsig   inp     vcm     dc 0 ac 1
 Vshort inn     vcm     0
