@@ -6,8 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from model import bench, fit
+from measure import decks
 from measure.waves import MeasureError
+from model import fit
 
 FREQUENCY = np.logspace(-4, 5, 181)
 
@@ -169,7 +170,7 @@ def test_levels_and_starting_point(tmp_path):
                               + ["n.xch.xbp1.x0.nsg13_hv_pmos#bi = 3.3", "vsig#branch = 0"]))
     levels, _ = fit.read_levels(path)
     assert levels["bp1"] == 2.51 and levels["out"] == 1.81
-    lines = bench.nodesets(path).splitlines()
+    lines = decks.nodesets(path).splitlines()
     assert ".nodeset v(xch.cs_out)=1.89" in lines
     assert not any("#" in line for line in lines)
 
