@@ -44,7 +44,8 @@ CAPS = {"XCc": ("in", "gate")}
 
 PORTS = ["in", "out", "clamp", "vdd", "vss", "isf", "ics"]
 
-# The one net with a full-swing edge, drawn at the outer edge of the bus
+# The one net with a full-swing edge. It takes the track nearest the devices,
+# below vb, and the inner edge of the bus, so it crosses no part of gate.
 EDGE = "clamp"
 
 # The coupling node gets an empty track on each side in every channel and on the bus.
@@ -314,7 +315,7 @@ def draw_row(row, x0, y0):
         terminals += draw(item, x - item.left, y0)
         height = max(height, item.height)
         x += item.right - item.left + GAP
-    track = slots(row_nets(row))
+    track = slots(sorted(row_nets(row), key=lambda net: net != EDGE))
     first = y0 + height + 0.6
     xs = {}
     for tx, ty, net in terminals:
@@ -344,7 +345,7 @@ for _, well, _, rows in plan:
         for net in row_nets(row):
             uses[net] = uses.get(net, 0) + 1
 bus = [net for net in uses if uses[net] > 1 or net in PORTS]
-bus.sort(key=lambda net: net != EDGE)
+bus.sort(key=lambda net: net == EDGE)
 missing = [port for port in PORTS if port not in uses]
 if missing:
     raise SystemExit(f"sfcs.py: ports on no device: {missing}")
