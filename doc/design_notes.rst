@@ -355,6 +355,19 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     the ``extracted`` key of each block, which LVS matches against the schematic as it does
     Magic's netlist.
 
+1.33 Clamp line beside the drawn coupling node (channel, tt and ff_cold)
+    With the follower stage extracted, the start-up row was missed at tt and ff_cold. After
+    release the CS output sat 11.3 mV below its operating point, outside the bench's 10 mV
+    window. The settle bench read a step of -0.75 mV on the coupling node at release against
+    -0.40 mV on the schematic, and the stage's gain of 9.4 carried it to the CS output. The
+    cause was 0.50 fF of wiring from ``gate`` to ``clamp``, which swings the full supply.
+    In the switch row the clamp track ran 1 um from the gate track, the clamp stub crossed
+    under it, and the clamp track crossed the gate bus line. The clamp line now takes the
+    track nearest the switch, with the vb track between it and gate, and the inner edge of
+    the bus, so it crosses no part of gate. The capacitance fell to 0.049 fF, the step to
+    -0.44 mV (-0.40 mV on the schematic), and the CS output settled within 61.6 us at tt and
+    61.0 us at ff_cold.
+
 2 Simulation checks
 -------------------
 
