@@ -44,8 +44,9 @@ CAPS = {"XCc": ("in", "gate")}
 
 PORTS = ["in", "out", "clamp", "vdd", "vss", "isf", "ics"]
 
-# The one net with a full-swing edge. It takes the track nearest the devices,
-# below vb, and the inner edge of the bus, so it crosses no part of gate.
+# The one net with a full-swing edge. It takes the track nearest XMset, with vb
+# between it and gate, and joins the bus at its inner edge, so it crosses no part
+# of gate. Its bus stub stays short only while XMset alone uses it.
 EDGE = "clamp"
 
 # The coupling node gets an empty track on each side in every channel and on the bus.
