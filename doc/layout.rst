@@ -30,9 +30,9 @@ The blocks' sizes and critical nodes are summarized below.
      - 126,100 um2
      - inp 42.9 fF and inn 44.2 fF to anything but their own well (at most 50 fF each)
    * - Follower and CS stage
-     - 99.3 x 314.1 um
-     - 31,171 um2
-     - gate 0.50 fF to clamp (at most 10 fF), 63.3 fF in all
+     - 99.3 x 313.6 um
+     - 31,121 um2
+     - gate 0.049 fF to clamp (at most 10 fF), 63.3 fF in all
    * - Band-pass stage (two a channel)
      - 104.2 x 845.5 um
      - 88,131 um2
@@ -208,7 +208,7 @@ The SFCS stage is drawn by ``layout/sfcs.py`` in the same form as the band-pass 
 PCells are placed one at a time from a device table at the top of the script and joined by Metal2
 stubs, one Metal3 track per net above each row and one Metal4 track per net in a vertical bus on
 the left. ``make layout`` writes ``build/gds/sfcs.gds`` and ``make plot`` writes
-``doc/sfcs_layout.png``. The stage is 99.3 um wide and 314.1 um tall (31,171 um2).
+``doc/sfcs_layout.png``. The stage is 99.3 um wide and 313.6 um tall (31,121 um2).
 
 .. image:: sfcs_layout.png
 
@@ -241,15 +241,18 @@ The rows are placed as listed below, from the bottom up.
    * - Capacitor
      - Cc as one 51.5 um cap_cmim, top plate (the model's series-resistor plate) on ``in``
 
-The coupling node ``gate`` gets a free track on each side in every channel and on the bus, and
-the clamp line is drawn at the outer edge of the bus, away from it.
+The coupling node ``gate`` gets a free track on each side in every channel and on the bus. The
+clamp line swings the full supply at every settle release, so it is kept apart from ``gate``. In
+the switch row it takes the track nearest XMset, with the vb track between it and the gate track,
+and it joins the bus at its inner edge. It therefore crosses neither the gate track nor the gate
+bus line.
 
 2.2 Checks
 ~~~~~~~~~~
 
 ``signoff run -j 2 signoff/sfcs.toml`` runs the kit's KLayout DRC, Magic extraction and the
 netgen match against ``cells/sfcs.spice``, and simulates the extracted netlist at the five
-corners. The run at commit 58bca53 ended SIGNOFF PASS (DRC, LVS, extraction, the THD row at every
+corners. The run at commit cdb8405 ended SIGNOFF PASS (DRC, LVS, extraction, the THD row at every
 corner and the planted fault). The planted fault ``tests/faults/sfcs_rep_on_cs_source.patch``
 ends the replica's degeneration unit on the CS source, and LVS reports six rhigh devices against
 seven and the replica source unmatched. Only capacitance is extracted, and the isolation box's
@@ -284,7 +287,7 @@ coupling capacitor as load, over ten periods after the clamp is released.
      - 9.62
    * - ss_hot
      - 0.146%
-     - 0.145%
+     - 0.144%
      - 9.29
      - 9.20
    * - ff_cold
@@ -294,12 +297,12 @@ coupling capacitor as load, over ten periods after the clamp is released.
      - 9.51
    * - ff_hot
      - 0.122%
-     - 0.121%
+     - 0.120%
      - 9.18
-     - 9.07
+     - 9.08
 
-The limit on THD is 1% at every corner. The gain falls by 1.1% at every corner because the
-wiring on ``gate`` divides the signal with Cc.
+The limit on THD is 1% at every corner. The gain falls by 1.0 to 1.2% because the wiring on
+``gate`` divides the signal with Cc.
 
 The extracted capacitance on the coupling node, from the wirecap bench of the same run, is listed
 below against its budget.
@@ -313,16 +316,47 @@ below against its budget.
      - Extracted
    * - to ``clamp``
      - at most 10 fF
-     - 0.50 fF
+     - 0.049 fF
+   * - to ``vb``
+     - none
+     - 5.1 fF
    * - in all
      - small against Cc (4 pF)
      - 63.3 fF
    * - of which to vss
      - none
-     - 44.4 fF
+     - 44.5 fF
 
 Most of the capacitance to vss is the Cc bottom plate facing the substrate, since the plate with
 the model's series resistor must face ``in``.
+
+Against Cc, the clamp line's full swing over 0.049 fF moves ``gate`` by about 0.04 mV at
+release, or about 0.4 mV at the CS output. The channel's step and start-up times, with the drawn
+blocks extracted, are listed below. They come from ``signoff sim signoff/channel.toml settle
+--corner tt``, run once on the schematics and once on the netlists of ``make extracted`` at
+commit cdb8405, and from ``signoff sim signoff/channel.toml startup --corner tt,ff_cold`` on the
+same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - Coupling-node step at release (``sf_coupling_step_mv``)
+     - tt
+     - -0.40 mV
+     - -0.44 mV
+   * - CS output settled from the ramp's start (``cs_out_us``, at most 100 us)
+     - tt
+     - not run
+     - 61.6 us
+   * - CS output settled from the ramp's start (``cs_out_us``, at most 100 us)
+     - ff_cold
+     - not run
+     - 61.0 us
 
 3 Band-pass stage
 -----------------
