@@ -368,6 +368,19 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     -0.44 mV (-0.40 mV on the schematic), and the CS output settled within 61.6 us at tt and
     61.0 us at ff_cold.
 
+1.34 Preamplifier resistors from one unit (preamplifier alone and channel gain, tt)
+    The layout plan asks for RS and both RL halves from one rhigh unit. Drawn from a 2/64.75 um
+    unit (RS five units in parallel, each RL half sixteen in series, the schematic written the
+    same way), the block passed its own sign-off with a gain of 29.20 against 29.87 and 2.27 uV
+    of noise at tt. A 2 um strip is about 3.3% more resistive a square than a 10 um one, so
+    RL/RS became exactly 80 against 82.2. In the channel, a 1 ms cut of the gain deck took 65 s
+    against 6 s with the earlier drawing, with 15,709 Newton iterations for 495 time points
+    against 461 for 173, and the full gain bench did not finish in 30 min. The waveforms agreed
+    with the earlier run within a few mV, so nothing oscillated. Removing the dummy units,
+    joining each RL chain or each RS into one device, or dropping the wiring on the chains'
+    row-crossing nodes each left it as slow, and the cause was not found. The earlier drawing
+    stays, and the item is open in ``signoff/pending``.
+
 2 Simulation checks
 -------------------
 
