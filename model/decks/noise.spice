@@ -4,10 +4,11 @@
 *==============================================================================
 @FIXTURE@
 
-* KLU breaks .noise. Started from the blocks' operating point, the sparse
-* solver fell back to a transient op once the drawn blocks were extracted, so
-* it finds its own point, by source stepping, in about half a minute.
-.options gminsteps=10 itl1=300
+* KLU breaks .noise. Started from the blocks' operating point, or with ten
+* spice3 gmin steps, the sparse solver fell back to a transient op once the
+* drawn blocks were extracted (at tt, and at ss_cold). Dynamic gmin stepping
+* from no start finds the point at every corner.
+.options itl1=300
 
 Vsig   inp     vcm     dc 0 ac 1
 Vshort inn     vcm     0
