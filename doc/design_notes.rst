@@ -381,6 +381,13 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     row-crossing nodes each left it as slow, and the cause was not found. The earlier drawing
     stays, and the item is open in ``signoff/pending``.
 
+1.35 Model bench noise point with the drawn blocks (model bench, tt and ss_cold)
+    The model bench's ``.noise`` deck started from the operating point of its AC deck and
+    stepped gmin the spice3 way in ten steps. With the drawn blocks extracted it fell back to
+    a transient op at every corner, and without the start at ss_cold still, so the model rows
+    had no value. With dynamic gmin stepping and no start it finds a true operating point at
+    all five corners.
+
 2 Simulation checks
 -------------------
 
