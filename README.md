@@ -38,35 +38,47 @@ integrator near its rest.
 ## 2 Results
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner, with the run that made it,
-and its plots. The summary below is from the clean-clone CI run of commit 7ab7d27
-(2026-12-24), which ended SIGNOFF PASS for both configurations. The band-pass stages are the
-extracted layout (Magic, capacitance only) in every channel bench, the other blocks are
-schematics with estimated wire loads, and noise is schematic `.noise`.
+and its plots. The summary below is from the clean-clone CI run of ae62c9b (2026-12-24), in which the
+preamplifier, the follower and CS stage and both band-pass stages are their extracted layouts
+(Magic, capacitance only, fingers of each device joined) in every channel bench, and the output
+amplifier, column switch and settle drivers are schematics with estimated wire loads.
 
 | row | limit | result | status |
 |---|---|---|---|
-| gain_500hz | 58 to 62 dB | 59.71 (ff_hot) to 61.06 dB; 60.60 dB at tt | met |
-| gain_30hz, gain_2khz | within 3 dB | -1.35 dB (ff_hot, 30 Hz) at worst | met |
-| noise | at most 5 uV | 2.25 to 2.64 uV (3 uV stretch met too) | met |
-| offset_drop | at most 5% | 1.09% at worst (ff_hot, +10 mV) | met |
-| gain_spread | at most 2% | 0.54% over 30 samples at tt (f_low 0.84%) | met |
+| gain_500hz | 58 to 62 dB | 59.74 (ff_hot) to 61.11 dB; 60.64 dB at tt | met |
+| gain_30hz, gain_2khz | within 3 dB | -1.34 dB (ff_hot, 30 Hz) at worst | met |
+| noise | at most 5 uV | 2.26 to 2.64 uV (3 uV stretch met too) | met |
+| offset_drop | at most 5% | 1.11% at worst (ff_hot, +10 mV) | met |
+| gain_spread | at most 2% | 0.64% over 30 samples at tt (f_low 1.03%) | met |
 | thd | at most 1% | 0.44% at worst | met |
-| power | at most 1.0 mW | 0.535 mW at tt | met |
-| record, record_tt | 58 to 62 dB | 59.59 to 60.92 dB; 60.43 dB at tt (sequencer in d_cosim) | met |
-| stability_bp, stability_cm | at least 45 deg | 82.2 and 50.5 deg at worst | met |
-| startup | at most 100 us | 60.5 to 60.9 us | met |
-| model_gain | at most 0.5 dB | 0.045 dB at worst (ss_cold) | met |
+| power | at most 1.0 mW | 0.533 mW at tt | met |
+| record, record_tt | 58 to 62 dB | 59.62 to 60.96 dB; 60.48 dB at tt, one run a corner | met |
+| stability_bp, stability_cm | at least 45 deg | 81.9 and 46.8 deg at worst | met |
+| startup | at most 100 us | 60.7 to 62.0 us | met |
+| model_gain | at most 0.5 dB | 0.068 dB at worst (ss_cold) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 47.72 ns, 0.100 ns, 0 | met |
-| bp_linear_1vpp (drawn stage) | at most 1% | 0.24 to 0.47% | met |
+| pa_noise (drawn preamplifier alone) | at most 5 uV | 2.05 to 2.48 uV | met |
+| sfcs_thd (drawn follower and CS stage alone) | at most 1% | 0.11 to 0.14% | met |
+| bp_linear_1vpp (drawn band-pass stage alone) | at most 1% | 0.24 to 0.47% | met |
 
-Project rows (settle recovery 2 ms, supply rejection at least 57.8 dB at 100 Hz and 69.6 dB at
-1 kHz, tuning, the model's midband gain) are met at every corner. The offset tolerance's stretch
-rows have no ss_cold value in that run, because one operating point of its grid fell back to a
-transient op. `signoff/pending`, which CI prints, holds no item. The crossings of the ranges were
-run outside CI, before the power-up input short went in, and are recorded in `doc/corners.rst`.
-With an electrode offset the channel needs one `request` about 1 s after reset (datasheet
-section 7).
+The drawn blocks are listed below with their sizes (layout note).
+
+| block | size | area | critical node, extracted |
+|---|---|---|---|
+| preamplifier | 124.6 x 1011.7 um | 126,100 um2 | inp 42.9 fF, inn 44.2 fF to anything but their own well (at most 50 fF) |
+| follower and CS stage | 99.3 x 313.6 um | 31,121 um2 | gate 0.049 fF to clamp (at most 10 fF) |
+| band-pass stage (two a channel) | 104.2 x 845.5 um | 88,131 um2 | x 287.6 fF, y 219.7 fF |
+
+Project rows (settle recovery 0 ms at the bench's 0.25 ms resolution, supply rejection at least
+57.9 dB at 100 Hz and 69.9 dB at 1 kHz, tuning, the model's midband gain) are met at every
+corner, and the offset tolerance reads 14.4 to 15.4 mV for either sign at every corner.
+`signoff/pending`, which CI prints, lists the output amplifier and the column switch, which are
+not drawn yet, and the preamplifier's resistors, which are drawn from two rhigh units where the
+layout plan asks for one. The crossings of the ranges were run outside CI, before the power-up
+input short went in and before any block but the band-pass stage was drawn, and are recorded in
+`doc/corners.rst`. With an electrode offset the channel needs one `request` about 1 s after
+reset (datasheet section 7).
 
 ## 3 Use
 
