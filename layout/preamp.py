@@ -332,9 +332,10 @@ def units(name):
         count, rows = MATCHED[name][5], ROWS_OF[name]
         if count % rows:
             raise SystemExit(f"preamp.py: {name} has {count} units, which {rows} rows cannot share")
-        chain = CHAINS.setdefault(name, unit_chain(name))
-        share = chain[:count // rows]
-        del chain[:count // rows]
+        if name not in CHAINS:
+            CHAINS[name] = unit_chain(name)
+        share = CHAINS[name][:count // rows]
+        del CHAINS[name][:count // rows]
         return share
     base, _, unit = name.partition(".")
     if base in CAPACITOR and unit:
