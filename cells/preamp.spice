@@ -26,22 +26,8 @@ XRtail  vdd   stail vss   rhigh w=20u l=73.4u  b=0              $ 100k / 20
 * body effect and the gate-to-well capacitance is bootstrapped.
 XMinp   dp    inp   sp    sp   sg13_hv_pmos w=800u l=2u ng=40   $ 1600 um2 for flicker
 XMinn   out   inn   sn    sn   sg13_hv_pmos w=800u l=2u ng=40   $ 1600 um2 for flicker
-
-* RS and both RL halves are built from one 2/64.75 um rhigh unit, so the gain
-* rests on a ratio of unit counts. The 2 um unit has about 3% more resistance
-* a drawn square than a 10 um strip. Its length splits that error, so at tt RS
-* is 9.19k and each RL half 735k, 1.4% above and below the 66 um strip and the
-* 1052 um strip they replace, and the gain is 2% lower.
-XRSp1   tail  sp    vss   rhigh w=2u  l=64.75u b=0             $ RS 9.2k in five units, 0.18 V at 20 uA
-XRSp2   tail  sp    vss   rhigh w=2u  l=64.75u b=0
-XRSp3   tail  sp    vss   rhigh w=2u  l=64.75u b=0
-XRSp4   tail  sp    vss   rhigh w=2u  l=64.75u b=0
-XRSp5   tail  sp    vss   rhigh w=2u  l=64.75u b=0
-XRSn1   tail  sn    vss   rhigh w=2u  l=64.75u b=0             $ RS 9.2k in five units, 0.18 V at 20 uA
-XRSn2   tail  sn    vss   rhigh w=2u  l=64.75u b=0
-XRSn3   tail  sn    vss   rhigh w=2u  l=64.75u b=0
-XRSn4   tail  sn    vss   rhigh w=2u  l=64.75u b=0
-XRSn5   tail  sn    vss   rhigh w=2u  l=64.75u b=0
+XRSp    tail  sp    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V at 20 uA
+XRSn    tail  sn    vss   rhigh w=10u l=66u   b=0               $ RS 9k, 0.18 V at 20 uA
 
 * The inputs are joined from reset until just before settle is first
 * released, so the pair's gate charge at power-up goes into both electrodes
@@ -51,38 +37,8 @@ XRSn5   tail  sn    vss   rhigh w=2u  l=64.75u b=0
 * the transient benches took twice as long.
 XMsh    inp   short inn   inn sg13_hv_nmos w=0.5u l=0.5u ng=1   $ power-up input short, minimum size
 
-XRLp1   dp    rlp1  vss   rhigh w=2u  l=64.75u b=0             $ RL/2 735k in sixteen units, gain 29
-XRLp2   rlp1  rlp2  vss   rhigh w=2u  l=64.75u b=0
-XRLp3   rlp2  rlp3  vss   rhigh w=2u  l=64.75u b=0
-XRLp4   rlp3  rlp4  vss   rhigh w=2u  l=64.75u b=0
-XRLp5   rlp4  rlp5  vss   rhigh w=2u  l=64.75u b=0
-XRLp6   rlp5  rlp6  vss   rhigh w=2u  l=64.75u b=0
-XRLp7   rlp6  rlp7  vss   rhigh w=2u  l=64.75u b=0
-XRLp8   rlp7  rlp8  vss   rhigh w=2u  l=64.75u b=0
-XRLp9   rlp8  rlp9  vss   rhigh w=2u  l=64.75u b=0
-XRLp10  rlp9  rlp10 vss   rhigh w=2u  l=64.75u b=0
-XRLp11  rlp10 rlp11 vss   rhigh w=2u  l=64.75u b=0
-XRLp12  rlp11 rlp12 vss   rhigh w=2u  l=64.75u b=0
-XRLp13  rlp12 rlp13 vss   rhigh w=2u  l=64.75u b=0
-XRLp14  rlp13 rlp14 vss   rhigh w=2u  l=64.75u b=0
-XRLp15  rlp14 rlp15 vss   rhigh w=2u  l=64.75u b=0
-XRLp16  rlp15 mid   vss   rhigh w=2u  l=64.75u b=0
-XRLn1   out   rln1  vss   rhigh w=2u  l=64.75u b=0             $ RL/2 735k in sixteen units, gain 29
-XRLn2   rln1  rln2  vss   rhigh w=2u  l=64.75u b=0
-XRLn3   rln2  rln3  vss   rhigh w=2u  l=64.75u b=0
-XRLn4   rln3  rln4  vss   rhigh w=2u  l=64.75u b=0
-XRLn5   rln4  rln5  vss   rhigh w=2u  l=64.75u b=0
-XRLn6   rln5  rln6  vss   rhigh w=2u  l=64.75u b=0
-XRLn7   rln6  rln7  vss   rhigh w=2u  l=64.75u b=0
-XRLn8   rln7  rln8  vss   rhigh w=2u  l=64.75u b=0
-XRLn9   rln8  rln9  vss   rhigh w=2u  l=64.75u b=0
-XRLn10  rln9  rln10 vss   rhigh w=2u  l=64.75u b=0
-XRLn11  rln10 rln11 vss   rhigh w=2u  l=64.75u b=0
-XRLn12  rln11 rln12 vss   rhigh w=2u  l=64.75u b=0
-XRLn13  rln12 rln13 vss   rhigh w=2u  l=64.75u b=0
-XRLn14  rln13 rln14 vss   rhigh w=2u  l=64.75u b=0
-XRLn15  rln14 rln15 vss   rhigh w=2u  l=64.75u b=0
-XRLn16  rln15 mid   vss   rhigh w=2u  l=64.75u b=0
+XRLp    dp    mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
+XRLn    out   mid   vss   rhigh w=2u  l=1052u b=0               $ RL/2, gain 30
 XCLp    dp    mid   cap_cmim w=44.7u l=44.7u                      $ 3 pF, mid tracks drains
 XCLn    out   mid   cap_cmim w=44.7u l=44.7u                      $ 3 pF, mid tracks drains
 

@@ -38,6 +38,10 @@ RES = [("XRbias",   "sbias",   "vss",   5,    182.4,  2),
        ("XRfeed",   "sfeed",   "vss",   2,    180.1,  2),
        ("XRpdio",   "vdd",     "spdio", 2,    144.1,  2),
        ("XRtail",   "vdd",     "stail", 20,   73.4,   1),
+       ("XRSp",     "tail",    "sp",    10,   66,     2),
+       ("XRSn",     "tail",    "sn",    10,   66,     2),
+       ("XRLp",     "dp",      "mid",   2,    1052,   10),
+       ("XRLn",     "out",     "mid",   2,    1052,   10),
        ("XRsinkp",  "snp",     "vss",   18,   183.4,  2),
        ("XRsinkn",  "snn",     "vss",   18,   183.4,  2),
        ("XRtrimp",  "stp",     "vss",   1,    180.1,  2),
@@ -53,14 +57,6 @@ RES = [("XRbias",   "sbias",   "vss",   5,    182.4,  2),
        ("XRrps",    "vdd",     "srps",  2,    144.1,  2),
        ("XRrpn",    "srpn",    "vss",   1,    180.1,  2),
        ("XRcz",     "cz",      "czs",   1,    72,     1)]
-
-# RS and the RL halves, built from one rhigh unit as the schematic's unit lines.
-# Each RS is its units in parallel and each RL half its units in series.
-#        name       from       to       w     l       units  joined
-UNIT = [("XRSp",    "tail",    "sp",    2,    64.75,  5,     "parallel"),
-        ("XRSn",    "tail",    "sn",    2,    64.75,  5,     "parallel"),
-        ("XRLp",    "dp",      "mid",   2,    64.75,  16,    "series"),
-        ("XRLn",    "out",     "mid",   2,    64.75,  16,    "series")]
 
 # cap_cmim, top plate first. CL is drawn as two equal units a side and Ci as
 # four, since one MIM may cover at most 5625 um2.
@@ -89,8 +85,8 @@ SPACE = {"inp": 2, "inn": 2, "dp": 1, "out": 1, "mid": 1}
 BLOCKS = [("caps",      None,        None,  [["XCi.1", "XCi.2"], ["XCi.3", "XCi.4"], ["XCLp.1", "XCLn.1"], ["XCLn.2", "XCLp.2"]]),
           ("bias",      "substrate", "vss", [["XMbias", "XMfeed", "XMrpn", "XMcml", "XMcmo", "XMcz"]]),
           ("sinks",     "substrate", "vss", [[("XMsinkp", "XMsinkn"), ("XMtrimp", "XMtrimn")]]),
-          ("loads",     None,        None,  [["dummy:XRLp", ("XRLp", "XRLn"), ("XRSp", "XRSn"), ("XRLn", "XRLp"), "dummy:XRLp"],
-                                             ["dummy:XRLn", ("XRLn", "XRLp"), ("XRLp", "XRLn"), "dummy:XRLn"]]),
+          ("loads",     None,        None,  [["dummy:XRLp", ("XRLp", "XRLn"), "dummy:XRLp"],
+                                             ["dummy:XRSp", ("XRSp", "XRSn"), "dummy:XRSp"]]),
           ("pair_a",    "nwell",     "sp",  [["dummy:XMinp", "XMinp", "dummy:XMinp"]]),
           ("pair_b",    "nwell",     "sn",  [["dummy:XMinn", "XMinn", "dummy:XMinn"],
                                              ["dummy:XMinn", "XMinn", "dummy:XMinn"]]),
@@ -105,10 +101,7 @@ BLOCKS = [("caps",      None,        None,  [["XCi.1", "XCi.2"], ["XCi.3", "XCi.
 
 # A device named in several rows has its units shared out among them. XMinp is
 # in the first and last pair rows and XMinn in the middle two, each row its own
-# well, so the pair runs ABBA up the column and both centroids meet. Each RL
-# half is named twice in each of the two load rows and so takes four units a
-# group, in chain order. The five RS units a side cannot share a centre, and
-# ABBA leaves the two centroids a fifth of a unit pitch apart.
+# well, so the pair runs ABBA up the column and both centroids meet.
 ROW_WIDTH = 104.0           # device rows, right of the bus
 TAP_REACH = 18.0            # latch-up: every Activ within 20 um of a tap
 
@@ -175,7 +168,6 @@ def place(cell, x, y):
 
 DEVICE = {device[0]: device for device in MOS}
 RESISTOR = {resistor[0]: resistor for resistor in RES}
-MATCHED = {resistor[0]: resistor for resistor in UNIT}
 CAPACITOR = {capacitor[0]: capacitor for capacitor in CAPS}
 
 ROWS_OF = {}
@@ -185,7 +177,7 @@ for _, _, _, orders in BLOCKS:
             base = name.partition(".")[0]
             if not base.startswith("dummy:"):
                 ROWS_OF[base] = ROWS_OF.get(base, 0) + 1
-unplaced = [name for name in list(DEVICE) + list(RESISTOR) + list(MATCHED) + list(CAPACITOR) if name not in ROWS_OF]
+unplaced = [name for name in list(DEVICE) + list(RESISTOR) + list(CAPACITOR) if name not in ROWS_OF]
 if unplaced:
     raise SystemExit(f"preamp.py: devices in no row: {unplaced}")
 
@@ -228,14 +220,6 @@ def resistor_segments(name):
     return [resistor_item(w, piece, nodes[n], nodes[n + 1]) for n, piece in enumerate(pieces)]
 
 
-def unit_chain(name):
-    _, start, end, w, length, count, joined = MATCHED[name]
-    if joined == "parallel":
-        return [resistor_item(w, length, start, end) for _ in range(count)]
-    nodes = [start] + [f"{name[1:].lower()}{n}" for n in range(1, count)] + [end]
-    return [resistor_item(w, length, nodes[n], nodes[n + 1]) for n in range(count)]
-
-
 def cap_item(name):
     _, upper, lower, side, units = CAPACITOR[name]
     side = round(side / units ** 0.5, 2)
@@ -248,9 +232,6 @@ def dummy_item(name, body):
     """An idle unit with every terminal on the body, at the end of a matched row."""
     if name in DEVICE:
         item = mos_item(name, ng=2)
-    elif name in MATCHED:
-        _, _, _, w, length, _, _ = MATCHED[name]
-        item = resistor_item(w, length, body, body)
     else:
         _, _, _, w, length, count = RESISTOR[name]
         item = resistor_item(w, round(length / count, 2), body, body)
@@ -328,24 +309,12 @@ def units(name):
         return [mos_item(name) for _ in range(count // rows)]
     if name in RESISTOR:
         return resistor_segments(name)
-    if name in MATCHED:
-        count, rows = MATCHED[name][5], ROWS_OF[name]
-        if count % rows:
-            raise SystemExit(f"preamp.py: {name} has {count} units, which {rows} rows cannot share")
-        if name not in CHAINS:
-            CHAINS[name] = unit_chain(name)
-        share = CHAINS[name][:count // rows]
-        del CHAINS[name][:count // rows]
-        return share
     base, _, unit = name.partition(".")
     if base in CAPACITOR and unit:
         return [cap_item(base)]
     if name in CAPACITOR:
         return [cap_item(name) for _ in range(CAPACITOR[name][4])]
     raise SystemExit(f"preamp.py: {name} is in no device table")
-
-
-CHAINS = {}                 # units of a matched resistor not yet placed
 
 
 def expand(order, body):
