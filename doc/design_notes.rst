@@ -378,8 +378,12 @@ figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER``.
     against 461 for 173, and the full gain bench did not finish in 30 min. The waveforms agreed
     with the earlier run within a few mV, so nothing oscillated. Removing the dummy units,
     joining each RL chain or each RS into one device, or dropping the wiring on the chains'
-    row-crossing nodes each left it as slow, and the cause was not found. The earlier drawing
-    stays, and the item is open in ``signoff/pending``.
+    row-crossing nodes each left it as slow, and the cause was not found. On the netlist with
+    the fingers of each device joined (design notes 1.32) the gain bench at tt took 78 s and
+    read 60.45 dB, but in a clean-clone CI run of that drawing the record bench took 620 to
+    1180 s of CPU at four corners against 114 to 124 s, the spec step 1409 s against 466 s, and
+    the stability bench's operating point at ff_cold fell back to a transient op. The earlier
+    drawing stays, and the item is open in ``signoff/pending``.
 
 1.35 Model bench noise point with the drawn blocks (model bench, tt and ss_cold)
     The model bench's ``.noise`` deck started from the operating point of its AC deck and
