@@ -33,6 +33,21 @@ def fixture(header, netlist):
     return "\n".join(lines)
 
 
+def corner_deck(source, header, netlist):
+    """A plain bench deck with the corner's cells in place of its fixture include."""
+    lines = Path(source).read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
+            if not line.startswith(".include $ROOT/benches/fixture.spice")]
+    return "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
+
+
+def run_deck(folder, text, product):
+    """Write text as the run's deck (run.sp, logged to run.log) and simulate it."""
+    deck_path = folder / "run.sp"
+    deck_path.write_text(text)
+    simulate(folder, deck_path, product)
+
+
 def nodesets(op_path, skip=()):
     """.nodeset lines for every circuit node of an ngspice operating point print."""
     lines = []

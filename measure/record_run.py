@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from . import post_record
-from .decks import ROOT, bench_environment, fixture, simulate
+from .decks import ROOT, bench_environment, corner_deck, run_deck
 from .waves import MeasureError, emit
 
 DECK = ROOT / "benches" / "record.spice"
@@ -32,10 +32,7 @@ LOW = {"Vsettleq": "{vddl}"}
 
 def deck(header, netlist, source=DECK):
     """The record deck on the corner's cells."""
-    lines = Path(source).read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
-            if not line.startswith(".include $ROOT/benches/fixture.spice")]
-    text = "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
+    text = corner_deck(source, header, netlist)
     if f".include {SOURCES}" not in text:
         raise MeasureError(f"{Path(source).name}: the sequencer's sources {SOURCES} are not included")
     return text
@@ -95,9 +92,7 @@ def main():
     folder, header, netlist = bench_environment()
 
     sequence(folder)
-    deck_path = folder / "run.sp"
-    deck_path.write_text(deck(header, netlist))
-    simulate(folder, deck_path, "record.dat")
+    run_deck(folder, deck(header, netlist), "record.dat")
 
     post_record.main(folder)
     emit("run_s", time.perf_counter() - begin)

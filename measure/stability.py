@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from . import post_stability
-from .decks import ROOT, bench_environment, fixture, simulate
+from .decks import ROOT, bench_environment, corner_deck, run_deck
 from .waves import MeasureError, emit
 
 DECK = ROOT / "benches" / "stability.spice"
@@ -50,21 +50,12 @@ def break_loops(text):
     return "\n".join(out) + "\n"
 
 
-def deck(header, netlist):
-    lines = DECK.read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
-            if not line.startswith(".include $ROOT/benches/fixture.spice")]
-    return "\n".join([lines[0], fixture(header, netlist)] + body) + "\n"
-
-
 def main():
     begin = time.perf_counter()
     folder, header, netlist = bench_environment()
     broken = folder / "cells_broken.spice"
     broken.write_text(break_loops(Path(netlist).read_text()))
-    deck_path = folder / "run.sp"
-    deck_path.write_text(deck(header, broken))
-    simulate(folder, deck_path, "loop_bp2_i.dat")
+    run_deck(folder, corner_deck(DECK, header, broken), "loop_bp2_i.dat")
     post_stability.main(folder)
     emit("run_s", time.perf_counter() - begin)
 
