@@ -111,9 +111,9 @@ and gain, each at the four crossings). The range is the least and greatest value
      - at least 20 Mohm
      - met
    * - startup
-     - 663 to 1000 us
+     - withdrawn: this run predates the input short
      - at most 100 us
-     - missed
+     - missed at ss_hivdd_cold (section 3)
    * - band-pass THD at 1 Vpp (bpswing, no row in this configuration)
      - 0.33 to 0.47 %
      - 1 % in the stage's own configuration
@@ -126,10 +126,13 @@ ss_fastpass.
 3 Misses
 --------
 
-Start-up misses at every crossing, exactly as at the five CI corners, and for the same cause.
-The input pair's gate charge kicks the recording electrode by 40.8 to 41.1 mV at power-up, and
-that kick decays with the electrode's own Rct Cdl (0.16 s), so the preamplifier output and the
-stages behind it are still off when the windows close. At three crossings the preamplifier's
-drive has not entered its window by 1000 us. No block stopped working at a crossing, and no row
-other than start-up was missed, so no crossing is added as a CI corner. Start-up stays in the
-pending list with its three recorded attempts.
+Start-up is met at the five CI corners, and misses its row at ss_hivdd_cold. That was seen in a
+start-up run at ss_hivdd_cold with the shipped sequencer co-simulated, the supplies ramped from
+zero, the first frame strobe four slots after the reset release and the bench's electrodes with
+no offset; it is not a run of ``make crossings``, and no figure from it is given here. There the
+release of ``settle`` moves the first band-pass stage's follower gate, the stage's output
+follows it, and the column settles tens of microseconds after the release, too late for the
+row. The start-up results of the other crossings come from the run of section 2, which
+predates the input short, and are withdrawn. The miss is listed in the pending list with this
+cause; no crossing is added as a CI corner. No other row was missed at a crossing in the run of
+section 2.

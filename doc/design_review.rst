@@ -301,3 +301,9 @@ five corners of the specification unless the row says otherwise.
        The stage is 104.2 um wide.
      - bandpass configuration (DRC, LVS, bp_linear_1vpp); centroid offsets printed by
        ``layout/bandpass.py``, zero for every group (layout note section 3.1)
+   * - DR26
+     - Start-up figures assumed a frame strobe started at the reset release; the
+       corners note kept a start-up miss from before the input short.
+     - major
+     - Condition stated in datasheet and README; ss_hivdd_cold start-up miss stated and listed.
+     - the pending list

@@ -54,7 +54,7 @@ amplifier, column switch and settle drivers are schematics with estimated wire l
 | power | at most 1.0 mW | 0.533 mW at tt | met |
 | record, record_tt | 58 to 62 dB | 59.62 to 60.96 dB; 60.48 dB at tt, one run a corner | met |
 | stability_bp, stability_cm | at least 45 deg | 81.9 and 46.8 deg at worst | met |
-| startup | at most 100 us | 60.7 to 62.0 us | met |
+| startup | at most 100 us | 60.7 to 62.0 us with the frame strobe (`hold`) started at the reset release; a later first strobe delays start-up by the same time and can miss the row (datasheet section 7) | met |
 | model_gain | at most 0.5 dB | 0.068 dB at worst (ss_cold) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 47.72 ns, 0.100 ns, 0 | met |
@@ -74,11 +74,12 @@ Project rows (settle recovery 0 ms at the bench's 0.25 ms resolution, supply rej
 57.9 dB at 100 Hz and 69.9 dB at 1 kHz, tuning, the model's midband gain) are met at every
 corner, and the offset tolerance reads 14.4 to 15.4 mV for either sign at every corner.
 `signoff/pending`, which CI prints, lists the output amplifier and the column switch, which are
-not drawn yet, and the preamplifier's resistors, which are drawn from two rhigh units where the
-layout plan asks for one. The crossings of the ranges were run outside CI, before the power-up
-input short went in and before any block but the band-pass stage was drawn, and are recorded in
-`doc/corners.rst`. With an electrode offset the channel needs one `request` about 1 s after
-reset (datasheet section 7).
+not drawn yet, the preamplifier's resistors, which are drawn from two rhigh units where the
+layout plan asks for one, and the start-up row, which is missed at the crossing ss_hivdd_cold.
+The crossings of the ranges were run outside CI, before the power-up input short went in and
+before any block but the band-pass stage was drawn, and are recorded in the corners note
+("Corners and crossings"). With an electrode offset the channel needs one `request` about 1 s
+after reset (datasheet section 7).
 
 ## 3 Use
 
